@@ -8,7 +8,7 @@ Vcm CM 0 {vdd/2}
 Vin INP CM dc 0 ac 1
 
 * unity-gain DC bias, open at signal frequencies
-Xdut INP INN OUT IB VDD VSS opamp
+Xdut INP INN OUT IB VDD VSS opamp_loaded
 Rdc OUT INN 1G
 Cdc INN VSS 1
 

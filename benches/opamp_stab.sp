@@ -28,8 +28,8 @@ Ep_dm SP_DM CM SV_DM 0 0.5
 En_dm SN_DM CM SV_DM 0 -0.5
 Rsp_dm SP_DM INP_DM 500
 Rsn_dm SN_DM INN_DM 500
-XA_dm INP_DM FBP_DM DRVA_DM IB1_DM VDD VSS opamp
-XB_dm INN_DM FBN_DM DRVB_DM IB2_DM VDD VSS opamp
+XA_dm INP_DM FBP_DM DRVA_DM IB1_DM VDD VSS opamp_loaded
+XB_dm INN_DM FBN_DM DRVB_DM IB2_DM VDD VSS opamp_loaded
 VpA_dm OUTP_DM DRVA_DM dc 0 ac 1
 VpB_dm OUTN_DM DRVB_DM dc 0 ac 1 180
 IiA_dm 0 DRVA_DM dc 0 ac 0
@@ -61,8 +61,8 @@ Ep_cm SP_CM CM SV_CM 0 0.5
 En_cm SN_CM CM SV_CM 0 -0.5
 Rsp_cm SP_CM INP_CM 500
 Rsn_cm SN_CM INN_CM 500
-XA_cm INP_CM FBP_CM DRVA_CM IB1_CM VDD VSS opamp
-XB_cm INN_CM FBN_CM DRVB_CM IB2_CM VDD VSS opamp
+XA_cm INP_CM FBP_CM DRVA_CM IB1_CM VDD VSS opamp_loaded
+XB_cm INN_CM FBN_CM DRVB_CM IB2_CM VDD VSS opamp_loaded
 VpA_cm OUTP_CM DRVA_CM dc 0 ac 1
 VpB_cm OUTN_CM DRVB_CM dc 0 ac 1
 IiA_cm 0 DRVA_CM dc 0 ac 0
@@ -96,7 +96,7 @@ Rsp_int SP_INT INP_INT 500
 Rsn_int SN_INT INN_INT 500
 Xamp_int INP_INT INN_INT OUTP_INT OUTN_INT IB1_INT IB2_INT VDD VSS bridge_amp
 Xchop_int OUTP_INT OUTN_INT LFP_INT LFN_INT PH1 PH1B PH2 PH2B VDD VSS chopper
-XOP_int PLUS_INT MINUS_INT DRV_INT IB3_INT VDD VSS opamp
+XOP_int PLUS_INT MINUS_INT DRV_INT IB3_INT VDD VSS opamp_loaded
 Vp_int LFOUT_INT DRV_INT dc 0 ac 1
 Ii_int 0 DRV_INT dc 0 ac 0
 XNET_int LFP_INT LFN_INT PLUS_INT MINUS_INT LFOUT_INT VMID_INT VDD VSS loop_network

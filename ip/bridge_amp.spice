@@ -9,10 +9,4 @@ XB INN FBN OUTN IB2 VDD VSS opamp
 * feedback network
 XFB OUTP OUTN FBP FBN VSS bridge_fb
 
-* estimated wire loads
-Cw1 FBP VSS 20f
-Cw2 FBN VSS 20f
-Cw3 OUTP VSS 30f
-Cw4 OUTN VSS 30f
-
 .ends bridge_amp

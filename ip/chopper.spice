@@ -32,14 +32,4 @@ XNDI INN PH2B INN VSS sg13_hv_nmos w=22u l=0.45u ng=4  $ half-size dummy
 XPDI INN PH2 INN VDD sg13_hv_pmos w=44u l=0.4u ng=8    $ half-size dummy
 XNDO OUTP PH2B OUTP VSS sg13_hv_nmos w=22u l=0.45u ng=4 $ half-size dummy
 XPDO OUTP PH2 OUTP VDD sg13_hv_pmos w=44u l=0.4u ng=8   $ half-size dummy
-
-* add estimated wire loads
-Cw_inp INP VSS 10f
-Cw_inn INN VSS 10f
-Cw_outp OUTP VSS 10f
-Cw_outn OUTN VSS 10f
-Cw_ph1 PH1 VSS 20f
-Cw_ph1b PH1B VSS 20f
-Cw_ph2 PH2 VSS 20f
-Cw_ph2b PH2B VSS 20f
 .ends chopper

@@ -3,7 +3,7 @@
 .subckt loop_filter INP INN OUT VMID IB VDD VSS
 
 * op-amp
-XOP PLUS MINUS OUT IB VDD VSS opamp
+XOP PLUS MINUS OUT IB VDD VSS opamp_loaded
 
 * RC network and mid-supply
 XNET INP INN PLUS MINUS OUT VMID VDD VSS loop_network

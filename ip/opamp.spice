@@ -44,12 +44,4 @@ XRZ STG1 COMP VSS rppd w=1u l=3.6u
 XCC1 COMP OUT cap_cmim w=63u l=63u $ two units, 11.9 pF with the second
 XCC2 COMP OUT cap_cmim w=63u l=63u $ 63 um unit, below the 75 um limit
 
-* estimated wire loads
-Cw1 INP VSS 10f
-Cw2 INN VSS 10f
-Cw3 STG1 VSS 15f
-Cw4 OUT VSS 20f
-Cw5 FOLDN VSS 10f
-Cw6 FOLDP VSS 10f
-
 .ends opamp
