@@ -21,8 +21,10 @@ RL OUT CM 12.5k
 op
 let iq_ma = -i(vsup)*1e3
 let vout_dc = v(out)
+let offset_mv = (v(out) - v(inp)) * 1e3
 echo "iq_ma = $&iq_ma"
 echo "vout_dc = $&vout_dc"
+echo "offset_mv = $&offset_mv"
 
 * open-loop gain and phase
 ac dec 20 0.1 1g
