@@ -1,58 +1,34 @@
 # Chopper layout
 
 set gds build/layout/chopper.gds
-file mkdir [file dirname $gds]
-file delete -force $gds
-drc off
 
-# Draw in microns with an explicit um; the kit's via procedures read the box
-# in internal units
-units internal
+# Floor plan
+# The crossed PMOS row is at the bottom, the NMOS row in the middle and the
+# straight PMOS row at the top; each clock channel lies between two rows.
+set gap 0.6
+set row_pitch 11.2
+set ring_y 4.2
+set center(crossed) 0.0
+set center(n) $row_pitch
+set center(straight) [expr {2 * $row_pitch}]
+set gate_y 2.97
+set track_y {INP 1.875 OUTP 0.625 OUTN -0.625 INN -1.875}
+set track_h 0.8
+set clock_y [list PH2B [expr {$center(crossed) + 5.1}] PH2 [expr {$center(crossed) + 6.1}] \
+                  PH1 [expr {$center(n) + 5.1}] PH1B [expr {$center(n) + 6.1}]]
+set clock_h 0.6
 
-# Finger pitch of each device kind, at one contact column
-set pitch(n) 0.83
-set pitch(p) 0.78
+# OUTP and OUTN sit at equal distances either side of the centre line, as
+# do INP and INN, so the two outputs see the same wiring.
+set column_x {INP -6.0 OUTP -2.0 OUTN 2.0 INN 6.0}
 
 # Device cells
-# Every finger is 5.5 um, as in the schematic (w/ng). The NMOS source and
-# drain vias stop at 94 % of the contact, because at l = 0.45 um the full
-# via leaves its Metal2 too close to the gate strap (M2.b).
-proc device_cell {name kind fingers length} {
-    load $name
-    set parameters [dict merge [sg13g2::sg13_hv_${kind}mos_defaults] \
-        [list w 5.5 l $length nf $fingers conn_gates 1 doports 0]]
-    if {$kind eq "n"} {
-        dict set parameters viasrc 94
-        dict set parameters viadrn 94
-    }
-    sg13g2::sg13_hv_${kind}mos_draw $parameters
-}
-
-device_cell chopper_nsw n 8 0.45
-device_cell chopper_ndum n 4 0.45
-device_cell chopper_psw p 16 0.4
-device_cell chopper_pdum p 8 0.4
-
-load chopper
-
-proc metal {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc cut {level x y width height} {
-    box values [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um \
-        [expr {$x + $width / 2.0}]um [expr {$y + $height / 2.0}]um
-    sg13g2::via${level}_draw
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+# Every finger is 5.5 um, as in the schematic (w/ng).
+set pitch(n) 0.83
+set pitch(p) 0.78
+array set fingers {chopper_nsw 8 chopper_ndum 4 chopper_psw 16 chopper_pdum 8}
+array set kind {chopper_nsw n chopper_ndum n chopper_psw p chopper_pdum p}
+array set length {n 0.45 p 0.4}
 
 # Rows
 # Each entry: cell, net of the even (outer) contact columns, net of the odd
@@ -88,24 +64,41 @@ set rows(crossed) {
     chopper_psw  INP  OUTN PH2B up
     chopper_pdum INP  INP  PH2  up
 }
-array set fingers {chopper_nsw 8 chopper_ndum 4 chopper_psw 16 chopper_pdum 8}
-array set kind {chopper_nsw n chopper_ndum n chopper_psw p chopper_pdum p}
 
-# Floor plan
-# The crossed PMOS row is at the bottom, the NMOS row in the middle and the
-# straight PMOS row at the top; each clock channel lies between two rows.
-set gap 0.6
-set row_pitch 11.2
-set ring_y 4.2
-set center(crossed) 0.0
-set center(n) $row_pitch
-set center(straight) [expr {2 * $row_pitch}]
-set gate_y 2.97
-set track_y {INP 1.875 OUTP 0.625 OUTN -0.625 INN -1.875}
-set track_h 0.8
-set clock_y [list PH2B [expr {$center(crossed) + 5.1}] PH2 [expr {$center(crossed) + 6.1}] \
-                  PH1 [expr {$center(n) + 5.1}] PH1B [expr {$center(n) + 6.1}]]
-set clock_h 0.6
+# Draw one device cell
+# The NMOS source and drain vias stop at 94 % of the contact, because at
+# l = 0.45 um the full via leaves its Metal2 too close to the gate strap (M2.b).
+proc device_cell {cell} {
+    global fingers kind length
+    set type $kind($cell)
+    load $cell
+    set parameters [dict merge [sg13g2::sg13_hv_${type}mos_defaults] \
+        [list w 5.5 l $length($type) nf $fingers($cell) conn_gates 1 doports 0]]
+    if {$type eq "n"} {
+        dict set parameters viasrc 94
+        dict set parameters viadrn 94
+    }
+    sg13g2::sg13_hv_${type}mos_draw $parameters
+}
+
+proc metal {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc cut {level x y width height} {
+    box values [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um \
+        [expr {$x + $width / 2.0}]um [expr {$y + $height / 2.0}]um
+    sg13g2::via${level}_draw
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
 
 proc device_width {cell} {
     global pitch fingers kind
@@ -121,9 +114,6 @@ proc row_width {name} {
     return $width
 }
 
-set half_width [expr {[row_width n] / 2.0}]
-set ring_x [expr {$half_width + 1.35}]
-
 # Place and strap one row
 proc draw_row {name} {
     global rows center gap pitch fingers kind gate_y track_y track_h clock_y clock_h
@@ -135,7 +125,7 @@ proc draw_row {name} {
         set x0 [expr {$x + $width / 2.0}]
         getcell $cell child 0 0 parent ${x0}um ${y}um
 
-        # Source and drain columns onto their tracks
+        # Strap source and drain columns to their tracks
         set step $pitch($kind($cell))
         set count $fingers($cell)
         for {set column 0} {$column <= $count} {incr column} {
@@ -144,7 +134,7 @@ proc draw_row {name} {
             cut 2 $cx [expr {$y + [dict get $track_y $net]}] 0.2 0.6
         }
 
-        # Gate strap to its clock track
+        # Strap the gate to its clock track
         set sign [expr {$side eq "up" ? 1 : -1}]
         set strap [expr {$y + $sign * $gate_y}]
         set track [dict get $clock_y $gate]
@@ -157,7 +147,7 @@ proc draw_row {name} {
     }
     set right [expr {$x - $gap}]
 
-    # Metal3 tracks over the row
+    # Lay the Metal3 tracks over the row
     foreach {net offset} $track_y {
         set ty [expr {$y + $offset}]
         metal m3 [expr {$left + 0.15}] [expr {$ty - $track_h / 2.0}] \
@@ -165,13 +155,12 @@ proc draw_row {name} {
     }
 }
 
-# Rings
-# The outer substrate ring goes first, because each ring paints its well
-# or substrate type over its whole area. Every ring is 1 um wide, since the
-# thick-oxide marker over a narrower tap breaks TGO.f.
-proc ring {kind x y width height} {
+# Draw one tap ring
+# Every ring is 1 um wide, since the thick-oxide marker over a narrower tap
+# breaks TGO.f.
+proc ring {type x y width height} {
     set parameters [dict merge $sg13g2::ruleset {diff_width 1.0}]
-    if {$kind eq "n"} {
+    if {$type eq "n"} {
         dict set parameters plus_diff_type hvnsd
         dict set parameters plus_contact_type hvnsc
         dict set parameters sub_type nwell
@@ -186,69 +175,92 @@ proc ring {kind x y width height} {
     sg13g2::guard_ring $width $height $parameters
 }
 
-set outer_x [expr {$ring_x + 2.6}]
-set outer_bottom [expr {$center(crossed) - $ring_y - 2.6}]
-set outer_top [expr {$center(straight) + $ring_y + 2.6}]
-ring p 0 [expr {($outer_bottom + $outer_top) / 2.0}] \
-    [expr {2 * $outer_x}] [expr {$outer_top - $outer_bottom}]
-ring p 0 $center(n) [expr {2 * $ring_x}] [expr {2 * $ring_y}]
-ring n 0 $center(crossed) [expr {2 * $ring_x}] [expr {2 * $ring_y}]
-ring n 0 $center(straight) [expr {2 * $ring_x}] [expr {2 * $ring_y}]
-property FIXED_BBOX {}
+# Build the cell
+# Magic reports a failed script and still exits with 0, so every step runs
+# under catch and an error ends the run with 1.
+if {[catch {
+    file mkdir [file dirname $gds]
+    file delete -force $gds
+    drc off
 
-# Devices and their straps
-foreach name {crossed n straight} {
-    draw_row $name
-}
+    # Draw in internal units with an explicit um, as the kit's via procedures
+    # read the box in internal units
+    units internal
+    foreach cell {chopper_nsw chopper_ndum chopper_psw chopper_pdum} {
+        device_cell $cell
+    }
+    load chopper
 
-# Clock tracks
-foreach {net y} $clock_y {
-    metal m3 [expr {-$half_width}] [expr {$y - $clock_h / 2.0}] \
-        $half_width [expr {$y + $clock_h / 2.0}]
-}
+    # Lay the rings, the outer substrate ring first, because each ring
+    # paints its well or substrate type over its whole area
+    set half_width [expr {[row_width n] / 2.0}]
+    set ring_x [expr {$half_width + 1.35}]
+    set outer_x [expr {$ring_x + 2.6}]
+    set outer_bottom [expr {$center(crossed) - $ring_y - 2.6}]
+    set outer_top [expr {$center(straight) + $ring_y + 2.6}]
+    ring p 0 [expr {($outer_bottom + $outer_top) / 2.0}] \
+        [expr {2 * $outer_x}] [expr {$outer_top - $outer_bottom}]
+    ring p 0 $center(n) [expr {2 * $ring_x}] [expr {2 * $ring_y}]
+    ring n 0 $center(crossed) [expr {2 * $ring_x}] [expr {2 * $ring_y}]
+    ring n 0 $center(straight) [expr {2 * $ring_x}] [expr {2 * $ring_y}]
+    property FIXED_BBOX {}
 
-# Input and output verticals
-# OUTP and OUTN sit at equal distances either side of the centre line, as
-# do INP and INN, so the two outputs see the same wiring.
-set column_x {INP -6.0 OUTP -2.0 OUTN 2.0 INN 6.0}
-set bottom [expr {$center(crossed) - 2.3}]
-set top [expr {$center(straight) + 2.3}]
-foreach {net x} $column_x {
-    metal m4 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+    # Place the devices with their straps
     foreach name {crossed n straight} {
-        cut 3 $x [expr {$center($name) + [dict get $track_y $net]}] 0.6 0.6
+        draw_row $name
     }
-}
 
-# Supply straps
-# VDD joins the two well rings by Metal2 over the outer sides; VSS joins
-# the NMOS ring to the outer ring in Metal1 at the middle row.
-foreach side {-1 1} {
-    set x [expr {$side * $ring_x}]
-    metal m2 [expr {$x - 0.3}] [expr {$center(crossed) - 2.0}] \
-        [expr {$x + 0.3}] [expr {$center(straight) + 2.0}]
-    foreach name {crossed straight} {
-        cut 1 $x $center($name) 0.2 3.0
+    # Lay the clock tracks
+    foreach {net y} $clock_y {
+        metal m3 [expr {-$half_width}] [expr {$y - $clock_h / 2.0}] \
+            $half_width [expr {$y + $clock_h / 2.0}]
     }
-    set x2 [expr {$side * $outer_x}]
-    metal m1 [expr {min($x, $x2)}] [expr {$center(n) - 1.0}] \
-        [expr {max($x, $x2)}] [expr {$center(n) + 1.0}]
-}
 
-# Ports
-foreach {net x} $column_x {
-    pin $net m4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top
-}
-foreach {net y} $clock_y {
-    pin $net m3 [expr {-$half_width}] [expr {$y - $clock_h / 2.0}] \
-        [expr {-$half_width + 1.0}] [expr {$y + $clock_h / 2.0}]
-}
-pin VDD m2 [expr {-$ring_x - 0.3}] [expr {$center(straight) - 1.0}] \
-    [expr {-$ring_x + 0.3}] [expr {$center(straight) + 1.0}]
-pin VSS m1 [expr {-$outer_x - 0.08}] [expr {$center(n) - 1.0}] \
-    [expr {-$outer_x + 0.08}] [expr {$center(n) + 1.0}]
+    # Join the rows' input and output tracks in Metal4
+    set bottom [expr {$center(crossed) - 2.3}]
+    set top [expr {$center(straight) + 2.3}]
+    foreach {net x} $column_x {
+        metal m4 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+        foreach name {crossed n straight} {
+            cut 3 $x [expr {$center($name) + [dict get $track_y $net]}] 0.6 0.6
+        }
+    }
 
-select top cell
-puts "chopper: [sg13g2::getbox] um"
-gds write $gds
+    # Join the well rings in Metal2 over their sides, and the NMOS ring to
+    # the outer ring in Metal1
+    foreach side {-1 1} {
+        set x [expr {$side * $ring_x}]
+        metal m2 [expr {$x - 0.3}] [expr {$center(crossed) - 2.0}] \
+            [expr {$x + 0.3}] [expr {$center(straight) + 2.0}]
+        foreach name {crossed straight} {
+            cut 1 $x $center($name) 0.2 3.0
+        }
+        set x2 [expr {$side * $outer_x}]
+        metal m1 [expr {min($x, $x2)}] [expr {$center(n) - 1.0}] \
+            [expr {max($x, $x2)}] [expr {$center(n) + 1.0}]
+    }
+
+    # Label the ports
+    foreach {net x} $column_x {
+        pin $net m4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top
+    }
+    foreach {net y} $clock_y {
+        pin $net m3 [expr {-$half_width}] [expr {$y - $clock_h / 2.0}] \
+            [expr {-$half_width + 1.0}] [expr {$y + $clock_h / 2.0}]
+    }
+    pin VDD m2 [expr {-$ring_x - 0.3}] [expr {$center(straight) - 1.0}] \
+        [expr {-$ring_x + 0.3}] [expr {$center(straight) + 1.0}]
+    pin VSS m1 [expr {-$outer_x - 0.08}] [expr {$center(n) - 1.0}] \
+        [expr {-$outer_x + 0.08}] [expr {$center(n) + 1.0}]
+
+    # Write the GDS
+    select top cell
+    lassign [sg13g2::getbox] x1 y1 x2 y2
+    puts [format "chopper: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    gds write $gds
+    puts "chopper: wrote $gds"
+} message]} {
+    puts stderr "chopper: $message"
+    exit 1
+}
 quit -noprompt
