@@ -1,16 +1,18 @@
 # Layout picture
 import os
-import sys
 
 import klayout.lay as lay
 
+# An exception is the only way out of klayout -zz with a non-zero status;
+# it swallows sys.exit
 cell = globals().get("cell")
 if not cell:
-    sys.exit("plot: give the cell, as -rd cell=NAME")
+    raise RuntimeError("plot: give the cell, as -rd cell=NAME")
 gds = f"build/layout/{cell}.gds"
 png = f"doc/images/{cell}.png"
 if not os.path.isfile(gds):
-    sys.exit(f"plot: {gds} is missing; build the layout first")
+    raise RuntimeError(f"plot: {gds} is missing; build the layout first")
+print(f"plot: reading {gds}")
 
 # Load with the kit's layer colours
 view = lay.LayoutView()
