@@ -256,7 +256,7 @@ if {[catch {
     # Write the GDS
     select top cell
     lassign [sg13g2::getbox] x1 y1 x2 y2
-    puts [format "chopper: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    puts [format "chopper: drawn %.2f x %.2f um, before the implants and markers of the GDS" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     gds write $gds
     puts "chopper: wrote $gds"
 } message]} {
