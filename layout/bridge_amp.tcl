@@ -2,7 +2,6 @@
 
 set outdir build/layout
 file mkdir $outdir
-gds readonly true
 drc off
 units microns
 
@@ -84,8 +83,7 @@ proc generate {kind args} {
 
 proc place {cell x y {orient 0}} {
     box values [um $x] [um $y] [um $x] [um $y]
-    set use [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
-    return $use
+    return [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
 }
 
 # Place a MOS of nf fingers of width fw, centred at x y. Gate contacts are
@@ -262,7 +260,6 @@ set y 18.0
 set x [expr {$left + 2.0 + 1.53}]
 set dummy_left [mos sg13_hv_pmos 25 1 2 $x $y]
 set x [expr {$x + 1.53 + 1.0 + 0.15 + $pitch_pair / 2.0}]
-set units {}
 foreach name {A1 B1 B2 A2} {
     set unit($name) [mos sg13_hv_pmos 25 1 16 $x $y]
     set x [expr {$x + $pitch_pair + 1.3}]
@@ -449,13 +446,17 @@ to_trunk COMP $y $xi
 set opamp_top [expr {$cap_y + 32.1 + 3.0}]
 set opamp_right [expr {max($cc2_x + 32.1, $right_edge) + 3.0}]
 
-# Trunks, then the op-amp ring about everything
-draw_trunks 0.0
+# Op-amp ring about everything, then the trunks
 set ring_h [expr {$opamp_top - 1.0}]
 ring p [expr {$opamp_right / 2.0}] [expr {($opamp_top + 1.0) / 2.0}] $opamp_right $ring_h
 ring_bulk VSS [expr {$opamp_right / 2.0}] [expr {($opamp_top + 1.0) / 2.0}] $opamp_right $ring_h
 draw_trunks 0.0
 set opamp_trunks $trunk_x
+puts "opamp: [format %.1f $opamp_right] x [format %.1f $opamp_top] um"
+
+proc trunk_of {net} {
+    return [dict get $::opamp_trunks $net]
+}
 
 # ----------------------------------------------------------------------
 # Bridge amplifier: XB flipped at the bottom, feedback row, XA on top
@@ -472,10 +473,6 @@ set fb_y [expr {$xb_top + $gap + $fb_half}]
 set xa_bottom [expr {$fb_y + $fb_half + $gap}]
 place opamp 0 $xb_top v
 place opamp 0 $xa_bottom
-
-proc trunk_of {net} {
-    return [dict get $::opamp_trunks $net]
-}
 
 # Feedback row: dummy, RFP1, RFN1, RG1, RG2, RFN2, RFP2, dummy
 set row_left 26.0
@@ -585,5 +582,5 @@ label_pin VDD metal4 [trunk_of VDD] $fb_y
 label_pin VSS metal4 [trunk_of VSS] $fb_y
 
 gds write $outdir/bridge_amp.gds
-puts "bridge_amp: [box values]"
+puts "bridge_amp: wrote $outdir/bridge_amp.gds"
 quit -noprompt
