@@ -3,10 +3,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 OSDI := build/osdi/amr_bridge.osdi
+DRAWN := chopper bridge_amp
+GDS := $(DRAWN:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all osdi kit typical test signoff check clean
+.PHONY: all osdi layout extract pictures kit typical test signoff crossings check clean
 
-all: osdi
+all: osdi layout
 
 # Bridge model
 osdi: $(OSDI)
@@ -15,6 +18,23 @@ $(OSDI): models/amr_bridge.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Drawn core
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< < /dev/null
+
+# Extracted core for the whole-channel benches, each finger group merged into one device
+extract: layout
+	signoff extract signoff/demflux.toml $(DRAWN)
+	@for cell in $(DRAWN); do \
+	    tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
+# Layout pictures for the datasheet (committed)
+pictures: layout
+	@for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd cell=$$cell || exit 1; done
+
 # Kit and simulator present
 kit:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
@@ -22,9 +42,10 @@ kit:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
 
 # Whole circuit at the typical corner
-typical: kit osdi
+typical: kit osdi extract
 	signoff sim signoff/demflux.toml loop_dc --corner tt
 
 # Project tests
@@ -32,11 +53,17 @@ test: kit osdi
 	tclsh tests/all.tcl
 
 # Every configuration, whole
-signoff: kit osdi
+signoff: kit osdi extract
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config; \
 	done
+
+# One-off runs at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
+crossings: kit osdi extract
+	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 check: test signoff
 

@@ -6,8 +6,10 @@
 .include ip/demflux.spice
 
 * IP supply and bridge excitation, fed apart so that the IP current reads alone
-Vdd vdd 0 {vdd}
-Vexc exc 0 {vdd}
+* Chopping transients start with uic from all nodes at zero and power up on the 5 us ramp,
+* because the loop's operating point is found only by luck. An operating point takes the DC value.
+Vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
+Vexc exc 0 dc {vdd} pwl(0 0 5u {vdd})
 
 * Clock through 1 kOhm with 10 ns edges; clk_held = 1 holds it high from the start. The
 * first edge comes 1 us in, because an edge at the first time point stalled a mismatch sample.
@@ -34,8 +36,8 @@ Ibreak_n 0 bridge_n dc 0 ac 0
 
 Xdut inp inn strp strn clk vdd 0 demflux
 
-* Start the operating point near mid-supply and the bias in its running state: the loop
-* has a very high DC gain, and without these hints two ss_cold mismatch samples found no
+* Start a held-clock operating point near mid-supply and the bias in its running state: the
+* loop has a very high DC gain, and without these hints two ss_cold mismatch samples found no
 * operating point at all.
 .nodeset v(xdut.xbias.vn)=0.93 v(xdut.xbias.vp)={vdd-1.2}
 .nodeset v(xdut.vmid)={vdd/2} v(xdut.int_out)={vdd/2} v(xdut.amp_outp)={vdd/2} v(xdut.amp_outn)={vdd/2}

@@ -33,10 +33,7 @@ midpoint of an Rf, although its operating point had converged. The clock's first
 the first time point. The fixture's clock now starts its first edge 1 us in, and that sample then
 ran to the end.
 
-The transient's convergence is marginal. An electrically identical regrouping of the strap
+The transient's convergence was marginal. An electrically identical regrouping of the strap
 driver's rppd resistors into a leaf cell of their own changed only the netlist's hierarchy and
 node order, yet loop_dc at tt then stopped at 276 us with a time step too small inside one of
-those resistors. The figures of the benches that did run were unchanged (driver, opamp_stab and
-noise at tt). The regrouping was withdrawn, so the stability bench still repeats the driver's
-resistor wiring around its probes. A convergence margin that survives such a change is still to
-be found.
+those resistors. Its cause and fix are in "Whole-channel transient stalled inside an rppd".

@@ -1,0 +1,142 @@
+# Finger merge of an extracted netlist
+
+package require Tcl 8.6
+package provide demflux::merge_fingers 1.0
+
+namespace eval ::merge {
+    variable mos_models {sg13_hv_nmos sg13_hv_pmos}
+    variable summed {w ad as pd ps}
+}
+
+# Read a SPICE number with its scale suffix
+proc ::merge::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text - mantissa suffix]} {
+        error "merge: '$text' is no SPICE number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Merge the fingers of each transistor into one device
+# Magic writes every finger as its own device and gives a net's whole diffusion to one of
+# them. Fingers with the same gate, bulk, length and pair of diffusion nets are joined into
+# one device with the summed width and areas and ng equal to their count, so the kit's
+# model sees the drawn device once and never estimates the areas of a finger given none.
+proc ::merge::netlist {text} {
+    variable mos_models
+    variable summed
+    set order {}
+    set groups [dict create]
+    set out {}
+    set lines [split $text \n]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set model [lindex $fields 5]
+        if {![string match {[Xx]*} [lindex $fields 0]] || $model ni $mos_models} {
+            lappend out [list line $line]
+            continue
+        }
+        lassign $fields name drain gate source bulk
+        set params [dict create]
+        foreach pair [lrange $fields 6 end] {
+            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $pair - key value]} {
+                error "merge: $name: '$pair' is no parameter"
+            }
+            dict set params [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                error "merge: $name has no $key"
+            }
+        }
+
+        # orient the diffusion nets so that swapped fingers meet
+        if {[string compare $drain $source] > 0} {
+            lassign [list $source $drain] drain source
+            foreach {a b} {ad as pd ps} {
+                set va [expr {[dict exists $params $a] ? [dict get $params $a] : 0}]
+                set vb [expr {[dict exists $params $b] ? [dict get $params $b] : 0}]
+                dict set params $a $vb
+                dict set params $b $va
+            }
+        }
+
+        # group by everything that is not summed
+        set fixed [dict remove $params {*}$summed ng]
+        set key [list $model $drain $gate $source $bulk [number [dict get $params l]] \
+            [lsort -stride 2 $fixed]]
+        set fingers [expr {[dict exists $params ng] ? int([number [dict get $params ng]]) : 1}]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create name $name ng 0 fixed $fixed \
+                w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+            lappend out [list device $key]
+        }
+        dict with groups $key {
+            incr ng $fingers
+        }
+        foreach quantity $summed {
+            set value [expr {[dict exists $params $quantity] ? [number [dict get $params $quantity]] : 0.0}]
+            dict set groups $key $quantity [expr {[dict get $groups $key $quantity] + $value}]
+        }
+    }
+
+    # write every group where its first finger stood
+    set result {}
+    set merged 0
+    foreach item $out {
+        lassign $item kind payload
+        if {$kind eq "line"} {
+            lappend result $payload
+            continue
+        }
+        lassign $payload model drain gate source bulk
+        set group [dict get $groups $payload]
+        # A zero source area would make the model estimate one: the extraction gave that
+        # diffusion to another device on the net, so keep it at a negligible value instead.
+        set area_s [expr {max([dict get $group as], 1e-24)}]
+        set text [format "%s %s %s %s %s %s w=%.6g l=%.6g ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+            [dict get $group name] $drain $gate $source $bulk $model \
+            [dict get $group w] [number [dict get $group fixed l]] \
+            [dict get $group ng] [dict get $group ad] $area_s [dict get $group pd] [dict get $group ps]]
+        dict for {key value} [dict remove [dict get $group fixed] l] {
+            append text " $key=$value"
+        }
+        lappend result $text
+        incr merged
+    }
+    return [list [join $result \n] $merged]
+}
+
+# Command line: merge_fingers.tcl IN OUT
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: merge_fingers.tcl EXTRACTED.spice MERGED.spice"
+        exit 2
+    }
+    lassign $argv source target
+    if {[catch {
+        if {![file readable $source]} {
+            error "merge: no extracted netlist $source"
+        }
+        set channel [open $source r]
+        set text [read $channel]
+        close $channel
+        set before [regexp -all -line {^[Xx]\S*\s+(\S+\s+){4}sg13_hv_[np]mos\s} $text]
+        lassign [::merge::netlist $text] merged count
+        if {$count == 0} {
+            error "merge: $source holds no transistor"
+        }
+        set channel [open $target w]
+        puts $channel "* Written by scripts/merge_fingers.tcl from $source"
+        puts -nonewline $channel $merged
+        close $channel
+        puts "merge: $source: $before fingers into $count transistors, $target"
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
