@@ -24,10 +24,11 @@ layout: $(GDS)
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null
 
-# Extracted core for the whole-channel benches, each finger group merged into one device
+# Extracted core for the whole-channel benches, from each drawn block's own configuration,
+# with each group of fingers merged into one device
 extract: layout
-	signoff extract signoff/demflux.toml $(DRAWN)
 	@for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	    tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
