@@ -60,7 +60,7 @@ proc offset_means {name} {
     global chop_period
     set columns [measure::read_columns [wave_file $name]]
     set times [dict get $columns time]
-    set window_periods 10
+    set window_periods 4
     set means {}
     foreach column {vbridge vterminal} {
         lappend means [measure::period_mean $times [dict get $columns $column] \
@@ -135,7 +135,7 @@ proc task_power {} {
     set columns [measure::read_columns [wave_file power.txt]]
     set times [dict get $columns time]
     set t_end [lindex $times end]
-    set window_periods 10
+    set window_periods 4
     set strap_magnitude {}
     foreach current [dict get $columns istrap] {
         lappend strap_magnitude [expr {abs($current)}]
