@@ -39,5 +39,5 @@ Xdut inp inn strp strn clk vdd 0 demflux
 * operating point at all.
 .nodeset v(xdut.xbias.vn)=0.93 v(xdut.xbias.vp)={vdd-1.2}
 .nodeset v(xdut.vmid)={vdd/2} v(xdut.int_out)={vdd/2} v(xdut.amp_outp)={vdd/2} v(xdut.amp_outn)={vdd/2}
-.nodeset v(strp)={vdd/2} v(strn)={vdd/2} v(xdut.xdrv.xn1)={vdd/2} v(xdut.xdrv.xn2)={vdd/2}
+.nodeset v(strp)={vdd/2} v(strn)={vdd/2} v(xdut.xdrv.sum1)={vdd/2} v(xdut.xdrv.sum2)={vdd/2}
 .nodeset v(xdut.xint.plus)={vdd/2} v(xdut.xint.minus)={vdd/2}

@@ -22,7 +22,8 @@ Rsrc INS IN 100
 * Bias sink
 Ib IB VSS 10u
 
-XD IN VMID OUTP OUTN IB VDRV VSS strap_driver
+* Sense ports tied to the outputs, as in the channel
+XD IN VMID OUTP OUTN OUTP OUTN IB VDRV VSS strap_driver
 
 * Strap, sense resistor and pad capacitance
 Vmeas OUTP LA 0
@@ -40,7 +41,11 @@ set wr_vecnames
 dc Vsig -0.7 0.7 0.01
 let x = v(INS) - v(INC)
 let iout = i(Vmeas)
-wrdata sweep.txt x iout
+let vmid = v(VMID)
+let gate1 = v(xd.sum1)
+let gate2 = v(xd.sum2)
+let vcm = (v(OUTP) + v(OUTN)) / 2
+wrdata sweep.txt x iout vmid gate1 gate2 vcm
 
 * set the sine for 1 mA peak from the small-signal slope
 let n = length(iout)

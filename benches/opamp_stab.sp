@@ -42,7 +42,7 @@ Cw4_dm OUTN_DM VSS 30f
 Xchop_dm OUTP_DM OUTN_DM LFP_DM LFN_DM PH1 PH1B PH2 PH2B VDD VSS chopper
 Xlf_dm LFP_DM LFN_DM LFOUT_DM VMID_DM IB3_DM VDD VSS loop_filter
 Ib4_dm IB4_DM VSS 10u
-Xdrv_dm LFOUT_DM VMID_DM STRP_DM STRN_DM IB4_DM VDD VSS strap_driver
+Xdrv_dm LFOUT_DM VMID_DM STRP_DM STRN_DM STRP_DM STRN_DM IB4_DM VDD VSS strap_driver
 Rstrap_dm STRP_DM STRM_DM 260
 Lstrap_dm STRM_DM STRN_DM 20n
 Cstrp_dm STRP_DM VSS {cstrap}
@@ -75,7 +75,7 @@ Cw4_cm OUTN_CM VSS 30f
 Xchop_cm OUTP_CM OUTN_CM LFP_CM LFN_CM PH1 PH1B PH2 PH2B VDD VSS chopper
 Xlf_cm LFP_CM LFN_CM LFOUT_CM VMID_CM IB3_CM VDD VSS loop_filter
 Ib4_cm IB4_CM VSS 10u
-Xdrv_cm LFOUT_CM VMID_CM STRP_CM STRN_CM IB4_CM VDD VSS strap_driver
+Xdrv_cm LFOUT_CM VMID_CM STRP_CM STRN_CM STRP_CM STRN_CM IB4_CM VDD VSS strap_driver
 Rstrap_cm STRP_CM STRM_CM 260
 Lstrap_cm STRM_CM STRN_CM 20n
 Cstrp_cm STRP_CM VSS {cstrap}
@@ -105,7 +105,7 @@ Cw2_int MINUS_INT VSS 20f
 Cw3_int LFOUT_INT VSS 30f
 Cw4_int VMID_INT VSS 40f
 Ib4_int IB4_INT VSS 10u
-Xdrv_int LFOUT_INT VMID_INT STRP_INT STRN_INT IB4_INT VDD VSS strap_driver
+Xdrv_int LFOUT_INT VMID_INT STRP_INT STRN_INT STRP_INT STRN_INT IB4_INT VDD VSS strap_driver
 Rstrap_int STRP_INT STRM_INT 260
 Lstrap_int STRM_INT STRN_INT 20n
 Cstrp_int STRP_INT VSS {cstrap}
@@ -116,7 +116,7 @@ Rs2_int VMID_INT SM_INT 1G
 Cs2_int SM_INT 0 1
 Es_int SV_INT 0 SF_INT SM_INT -1
 
-* strap driver: differential loop (XA1) and common-mode loop (XA2), each broken in turn
+* strap driver: differential and common-mode loops, both broken at the sense ports
 .param cstrap=10p
 * Supplies and bias
 Vdiv VDIV 0 {vdd}
@@ -132,39 +132,14 @@ XCD2 VMID VSS cap_cmim w=75u l=75u
 Ecopy INC 0 VMID 0 1
 Rsrc INC IN 100
 
-* Strap driver, wired as in its own cell, with a probe at each amplifier output
-* Keep this copy in step with the strap_driver netlist.
-XMREF IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XRI1 IN RI1 VSS rppd w=1u l=38u
-XRI2 RI1 RI2 VSS rppd w=1u l=38u
-XRI3 RI2 RI3 VSS rppd w=1u l=38u
-XRI4 RI3 RI4 VSS rppd w=1u l=38u
-XRI5 RI4 XN1 VSS rppd w=1u l=38u
-XRF1 XN1 RF1 VSS rppd w=1u l=38u
-XRF2 RF1 RF2 VSS rppd w=1u l=38u
-XRF3 RF2 RF3 VSS rppd w=1u l=38u
-XRF4 RF3 OUTN VSS rppd w=1u l=38u
-XA1 VMID XN1 QN IB VDD VSS strap_amp
-XRM1 OUTN RM1 VSS rppd w=1u l=38u
-XRM2 RM1 RM2 VSS rppd w=1u l=38u
-XRM3 RM2 RM3 VSS rppd w=1u l=38u
-XRM4 RM3 XN2 VSS rppd w=1u l=38u
-XRN1 XN2 RN1 VSS rppd w=1u l=38u
-XRN2 RN1 RN2 VSS rppd w=1u l=38u
-XRN3 RN2 RN3 VSS rppd w=1u l=38u
-XRN4 RN3 OUTP VSS rppd w=1u l=38u
-XA2 VMID XN2 QP IB VDD VSS strap_amp
-Cw1 XN1 VSS 10f
-Cw2 XN2 VSS 10f
-Cw3 OUTP VSS 50f
-Cw4 OUTN VSS 50f
-Cw5 VMID VSS 20f
+XD IN VMID OUTP OUTN SENSEP SENSEN IB VDD VSS strap_driver
 
-* double-injection probes, shunt injection on the amplifier side
-Vzn OUTN QN dc 0 ac 0
-Izn 0 QN dc 0 ac 0
-Vzp OUTP QP dc 0 ac 0
-Izp 0 QP dc 0 ac 0
+* Double-injection probes between each output and its sense port, sense side first.
+* Equal signs excite the common-mode loop and opposite signs the differential loop.
+Vzp SENSEP OUTP dc 0 ac 0
+Vzn SENSEN OUTN dc 0 ac 0
+Izp 0 OUTP dc 0 ac 0
+Izn 0 OUTN dc 0 ac 0
 
 * Strap, sense resistor and pad capacitance
 Rload OUTP LB 260
@@ -185,7 +160,9 @@ let dc_int = v(lfout_int) - v(vmid_int)
 echo "Integrator outputs from VMID (V): $&dc_dm $&dc_cm $&dc_int"
 
 * series injection: op-amp loops and the driver's differential loop
+alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
+alter @vzn[acphase] = 180
 ac dec 40 100 1g
 let vout = v(drva_dm)
 let vin = v(outp_dm)
@@ -196,8 +173,8 @@ wrdata loop_cm_v.txt vout vin
 let vout = v(drv_int)
 let vin = v(lfout_int)
 wrdata loop_int_v.txt vout vin
-let vout = v(qn)
-let vin = v(outn)
+let vout = v(outp) - v(outn)
+let vin = v(sensep) - v(sensen)
 wrdata loop_drvdm_v.txt vout vin
 
 * shunt injection into the amplifier side
@@ -206,13 +183,16 @@ alter @vpb_dm[acmag] = 0
 alter @vpa_cm[acmag] = 0
 alter @vpb_cm[acmag] = 0
 alter @vp_int[acmag] = 0
+alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @iia_dm[acmag] = 1
 alter @iib_dm[acmag] = 1
 alter @iia_cm[acmag] = 1
 alter @iib_cm[acmag] = 1
 alter @ii_int[acmag] = 1
+alter @izp[acmag] = 1
 alter @izn[acmag] = 1
+alter @izn[acphase] = 180
 ac dec 40 100 1g
 let ifwd = -i(vpa_dm)
 wrdata loop_dm_i.txt ifwd
@@ -220,7 +200,7 @@ let ifwd = -i(vpa_cm)
 wrdata loop_cm_i.txt ifwd
 let ifwd = -i(vp_int)
 wrdata loop_int_i.txt ifwd
-let ifwd = -i(vzn)
+let ifwd = (i(vzn) - i(vzp)) / 2
 wrdata loop_drvdm_i.txt ifwd
 
 * the driver's common-mode loop alone
@@ -229,16 +209,22 @@ alter @iib_dm[acmag] = 0
 alter @iia_cm[acmag] = 0
 alter @iib_cm[acmag] = 0
 alter @ii_int[acmag] = 0
+alter @izp[acmag] = 0
 alter @izn[acmag] = 0
 alter @vzp[acmag] = 1
+alter @vzn[acmag] = 1
+alter @vzn[acphase] = 0
 ac dec 40 100 1g
-let vout = v(qp)
-let vin = v(outp)
+let vout = v(outp) + v(outn)
+let vin = v(sensep) + v(sensen)
 wrdata loop_drvcm_v.txt vout vin
 alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
 alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+alter @izn[acphase] = 0
 ac dec 40 100 1g
-let ifwd = -i(vzp)
+let ifwd = -(i(vzp) + i(vzn)) / 2
 wrdata loop_drvcm_i.txt ifwd
 .endc
 .end

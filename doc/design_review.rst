@@ -99,14 +99,18 @@ pending list of the sign-off until its part is built.
        VMID +- 0.7 V (0.8 to 2.2 V at 3.0 V) leaves no headroom for either an NMOS or a PMOS pair
        at ss_cold, where the hv thresholds are near 0.8 V.
      - high
-     - The input reaches the driver through rppd resistors into a node held at VMID, so no gate
-       sees the input swing. The driver is two copies of one amplifier cell (degenerated PMOS pair,
-       class-AB push-pull output): an inverting stage of gain 0.8 about VMID, and a unity inverter
-       about VMID that sets the output common mode. Gm is 2 x 0.8 / 260 Ohm, set by the strap and
-       sense resistor. The output common mode is not set by triode devices as the specification
-       describes (listed).
-     - Exists: the driver bench (gm_ma_v, lin_range_ma, hd2_db, hd3_db) and opamp_stab (both driver
-       loops) at every corner.
+     - The input reaches the driver through rppd resistors, so no gate sees the full input swing.
+       The first cut was two copies of one amplifier cell, each an undegenerated PMOS pair folded
+       into a class-AB push-pull output: an inverting stage of gain 0.8 about VMID, and a unity
+       inverter about VMID that set the output common mode. That driver has been replaced by one
+       fully differential amplifier: a degenerated NMOS pair whose gates move as
+       VMID + 0.31 (IN - VMID), class-AB push-pull outputs, and an output common mode held at VMID
+       by triode sense devices on the SENSEP and SENSEN ports. Gm is 1.6 / 260 Ohm, set by the
+       resistor ratio, the strap and the sense resistor.
+     - Exists: the driver bench (gm_ma_v, lin_range_ma, hd2_db, hd3_db, and over the sweep
+       cm_err_mv, vmid_shift_mv, gate_hi_v and gate_lo_v, project rows driver_cm and driver_vmid)
+       and opamp_stab (both driver loops broken at the sense ports of the real cell) at every
+       corner.
 
 Cases checked and found sound in the review: loop arithmetic, bridge slope, gain 50 from Rf and RG,
 the noise sum, the power sum, the common-mode chain at VDD/2, loop polarity in both held phases, no

@@ -11,7 +11,7 @@ Xchop_in INP INN amp_inp amp_inn ph1 ph1b ph2 ph2b VDD VSS chopper
 Xamp amp_inp amp_inn amp_outp amp_outn ib1 ib2 VDD VSS bridge_amp
 Xchop_out amp_outp amp_outn int_inp int_inn ph1 ph1b ph2 ph2b VDD VSS chopper
 Xint int_inp int_inn int_out vmid ib3 VDD VSS loop_filter
-Xdrv int_out vmid STRP STRN ib4 VDD VSS strap_driver
+Xdrv int_out vmid STRP STRN STRP STRN ib4 VDD VSS strap_driver
 
 * estimated wire loads between blocks
 Cw_amp_inp amp_inp VSS 15f

@@ -224,19 +224,36 @@ proc nearest {times t} {
     return $best
 }
 
+# Index of the zero point of a sweep centred on zero
+proc sweep_middle {task xs} {
+    set count [llength $xs]
+    if {$count < 9 || $count % 2 == 0} {
+        error "$task: the sweep needs an odd number of points, nine or more, centred on zero"
+    }
+    set middle [expr {($count - 1) / 2}]
+    if {abs([lindex $xs $middle]) > 1e-6} {
+        error "$task: the sweep is not centred on zero"
+    }
+    return $middle
+}
+
+# The value of largest magnitude, with its sign
+proc worst_signed {values} {
+    set worst 0.0
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # Transconductance and linear range from a DC sweep of the driver input
 proc task_range {} {
     set columns [measure::read_columns [wave_file sweep.txt]]
     set xs [dict get $columns x]
     set currents [dict get $columns iout]
-    set count [llength $xs]
-    if {$count < 9 || $count % 2 == 0} {
-        error "range: the sweep needs an odd number of points, nine or more, centred on zero"
-    }
-    set middle [expr {($count - 1) / 2}]
-    if {abs([lindex $xs $middle]) > 1e-6} {
-        error "range: the sweep is not centred on zero"
-    }
+    set middle [sweep_middle range $xs]
     set gm [expr {([lindex $currents $middle+1] - [lindex $currents $middle-1]) \
         / ([lindex $xs $middle+1] - [lindex $xs $middle-1])}]
     figure gm_ma_v [expr {1e3 * $gm}]
@@ -263,6 +280,34 @@ proc task_range {} {
     set negative [expr {abs([lindex $currents $middle-$good])}]
     figure lin_range_ma [expr {1e3 * min($positive, $negative)}]
     figure lin_span_v [expr {[lindex $xs $middle+$good] - [lindex $xs $middle]}]
+}
+
+# VMID, pair gates and output common mode over the same sweep
+proc task_levels {} {
+    set columns [measure::read_columns [wave_file sweep.txt]]
+    foreach name {x vmid gate1 gate2 vcm} {
+        if {![dict exists $columns $name]} {
+            error "levels: sweep.txt has no column $name"
+        }
+    }
+    set middle [sweep_middle levels [dict get $columns x]]
+    set vmids [dict get $columns vmid]
+    set vmid_rest [lindex $vmids $middle]
+    figure vmid_v $vmid_rest
+
+    # VMID against its rest value, the output common mode against VMID
+    set shifts {}
+    set errors {}
+    foreach vmid $vmids common [dict get $columns vcm] {
+        lappend shifts [expr {$vmid - $vmid_rest}]
+        lappend errors [expr {$common - $vmid}]
+    }
+    figure vmid_shift_mv [expr {1e3 * [worst_signed $shifts]}]
+    figure cm_err_mv [expr {1e3 * [worst_signed $errors]}]
+
+    set gates [concat [dict get $columns gate1] [dict get $columns gate2]]
+    figure gate_hi_v [tcl::mathfunc::max {*}$gates]
+    figure gate_lo_v [tcl::mathfunc::min {*}$gates]
 }
 
 # Second and third harmonics of a 1 kHz tone over its last whole periods
