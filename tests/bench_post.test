@@ -318,7 +318,7 @@ proc write_levels {sign} {
         set x [expr {$k * 0.01}]
         set vmid [expr {1.65 + $sign * (0.01 * $x + 0.004 * $x * $x)}]
         set gate1 [expr {$vmid + 0.31 * $x}]
-        set gate2 [expr {$gate1 + 0.001}]
+        set gate2 [expr {$gate1 + $sign * 0.001}]
         set vcm [expr {$vmid + $sign * (-0.02 + 0.05 * $x * $x)}]
         lappend rows "$x $x 0 $vmid $gate1 $gate2 $vcm"
     }
@@ -334,11 +334,13 @@ test levels-known {VMID 8.96 mV high at the positive end, common mode 20 mV low 
         [near [dict get $figures gate_lo_v] [expr {1.65 - 0.007 + 0.00196 - 0.217}] 1e-6]
 } -result {1 1 1 1 1}
 
-test levels-mirrored {the worst deviations keep their negative and positive signs} -body {
+test levels-mirrored {the worst deviations keep their signs, and the other gate is the extreme} -body {
     write_levels -1
     set figures [post levels]
-    list [near [dict get $figures vmid_shift_mv] -8.96 0.01] [near [dict get $figures cm_err_mv] 20.0 0.01]
-} -result {1 1}
+    list [near [dict get $figures vmid_shift_mv] -8.96 0.01] [near [dict get $figures cm_err_mv] 20.0 0.01] \
+        [near [dict get $figures gate_hi_v] [expr {1.65 - 0.007 - 0.00196 + 0.217}] 1e-6] \
+        [near [dict get $figures gate_lo_v] [expr {1.65 + 0.007 - 0.00196 - 0.217 - 0.001}] 1e-6]
+} -result {1 1 1 1}
 
 test levels-missing-column {a sweep without the common mode fails} -body {
     write_sweep 0.0

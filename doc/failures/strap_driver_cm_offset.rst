@@ -23,6 +23,6 @@ Fix
 ---
 
 Both diodes are now cascoded by replicas of the branch cascodes (XMPSC and
-XMN0C), so each mirror works at the Vds of the devices it feeds. The testbench
-then read -5 mV at rest at tt and stayed within 45 mV of VMID over the sweep
-at tt, ss_cold and ff_hot.
+XMN0C), so each mirror works at the Vds of the devices it feeds. With the later sizing
+of the fold, the testbench holds the output common mode within 42 mV of VMID
+over the whole sweep at tt, ss_cold and ff_hot.

@@ -22,6 +22,7 @@ Fix
 The replica that biases the PMOS cascodes now drops about 0.34 V across XRPC,
 which still leaves the cascodes in saturation with the output PMOS gate 0.6 V
 below VDD at ff_hot. The NMOS unit device became 16u/4u and the cascode
-diode 2u/4u, so the sinks sit in saturation with lower output conductance.
-The driver testbench then gave HD3 of -68.9 dBc at ff_hot, -77.7 dBc at tt and
--78.3 dBc at ss_cold.
+diode 2u/4u, so the sinks sit in saturation with a lower output conductance.
+With the Miller capacitors at 0.55 pF, which keeps the common-mode loop above
+60 deg with 50 pF per strap pin, the driver testbench gave HD3 of -68.7 dBc at
+ff_hot, -76.1 dBc at tt and -76.5 dBc at ss_cold.
