@@ -295,7 +295,7 @@ proc task_levels {} {
     set vmid_rest [lindex $vmids $middle]
     figure vmid_v $vmid_rest
 
-    # VMID against its rest value, the output common mode against VMID
+    # Compare VMID with its rest value and the common mode with VMID
     set shifts {}
     set errors {}
     foreach vmid $vmids common [dict get $columns vcm] {
