@@ -6,16 +6,16 @@ set gds build/layout/chopper.gds
 # The crossed PMOS row is at the bottom, the NMOS row in the middle and the
 # straight PMOS row at the top; each clock channel lies between two rows.
 set gap 0.6
-set row_pitch 11.2
-set ring_y 4.2
+set row_pitch 11.9
+set ring_y 4.55
 set center(crossed) 0.0
 set center(n) $row_pitch
 set center(straight) [expr {2 * $row_pitch}]
-set gate_y 2.97
+set gate_y 3.32
 set track_y {INP 1.875 OUTP 0.625 OUTN -0.625 INN -1.875}
 set track_h 0.8
-set clock_y [list PH2B [expr {$center(crossed) + 5.1}] PH2 [expr {$center(crossed) + 6.1}] \
-                  PH1 [expr {$center(n) + 5.1}] PH1B [expr {$center(n) + 6.1}]]
+set clock_y [list PH2B [expr {$center(crossed) + 5.45}] PH2 [expr {$center(crossed) + 6.45}] \
+                  PH1 [expr {$center(n) + 5.45}] PH1B [expr {$center(n) + 6.45}]]
 set clock_h 0.6
 
 # OUTP and OUTN sit at equal distances either side of the centre line, as
@@ -23,7 +23,8 @@ set clock_h 0.6
 set column_x {INP -6.0 OUTP -2.0 OUTN 2.0 INN 6.0}
 
 # Device cells
-# Every finger is 5.5 um, as in the schematic (w/ng).
+# Every finger is 6.2 um, as in the schematic (w/ng).
+set finger 6.2
 set pitch(n) 0.83
 set pitch(p) 0.78
 array set fingers {chopper_nsw 8 chopper_ndum 4 chopper_psw 16 chopper_pdum 8}
@@ -69,11 +70,11 @@ set rows(crossed) {
 # The NMOS source and drain vias stop at 94 % of the contact, because at
 # l = 0.45 um the full via leaves its Metal2 too close to the gate strap (M2.b).
 proc device_cell {cell} {
-    global fingers kind length
+    global finger fingers kind length
     set type $kind($cell)
     load $cell
     set parameters [dict merge [sg13g2::sg13_hv_${type}mos_defaults] \
-        [list w 5.5 l $length($type) nf $fingers($cell) conn_gates 1 doports 0]]
+        [list w $finger l $length($type) nf $fingers($cell) conn_gates 1 doports 0]]
     if {$type eq "n"} {
         dict set parameters viasrc 94
         dict set parameters viadrn 94
