@@ -8,6 +8,8 @@
 * IP supply and bridge excitation, fed apart so that the IP current reads alone
 * Chopping transients start with uic from all nodes at zero and power up on the 5 us ramp,
 * because the loop's operating point is found only by luck. An operating point takes the DC value.
+* Give those transients a 1 ns step: with 20 ns the first time step at ff and 85 C failed at
+* 0.2 ns on the loop filter op-amp's bias node.
 Vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 Vexc exc 0 dc {vdd} pwl(0 0 5u {vdd})
 

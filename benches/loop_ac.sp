@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 
 * step response while chopping
-tran 20n 350u 0 50n uic
+tran 1n 350u 0 50n uic
 let field = v(hext)
 let vout = v(sense_p) - v(strn)
 wrdata step.txt field vout

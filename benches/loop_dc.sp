@@ -11,7 +11,7 @@ Vfield hext 0 pwl(0 -2 150u -2 151u -1 250u -1 251u 0 350u 0 351u 1 450u 1 451u 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 550u 0 50n uic
+tran 1n 550u 0 50n uic
 let field = v(hext)
 let vout = v(sense_p) - v(strn)
 let vint = v(xdut.int_out) - v(xdut.vmid)

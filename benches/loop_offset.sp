@@ -11,7 +11,7 @@ Vfield hext 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 140u 0 50n uic
+tran 1n 140u 0 50n uic
 let vbridge = v(nbridge#outp_i) - v(nbridge#outn_i)
 let vterminal = v(bridge_p) - v(bridge_n)
 wrdata loop_offset.txt vbridge vterminal

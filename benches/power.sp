@@ -10,7 +10,7 @@ Vfield hext 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 140u 0 50n uic
+tran 1n 140u 0 50n uic
 let idd = -i(vdd)
 let istrap = (v(sense_p) - v(strn)) / 250
 let vsupply = v(vdd)

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run a: no bridge offset
-tran 20n 140u 0 50n uic
+tran 1n 140u 0 50n uic
 let vbridge = v(nbridge#outp_i) - v(nbridge#outn_i)
 let vterminal = v(bridge_p) - v(bridge_n)
 wrdata loop_offset_a.txt vbridge vterminal
@@ -22,7 +22,7 @@ wrdata loop_offset_a.txt vbridge vterminal
 * run b: 100 uV
 alterparam bridge_offset = 100u
 reset
-tran 20n 140u 0 50n uic
+tran 1n 140u 0 50n uic
 let vbridge = v(nbridge#outp_i) - v(nbridge#outn_i)
 let vterminal = v(bridge_p) - v(bridge_n)
 wrdata loop_offset_b.txt vbridge vterminal
