@@ -6,12 +6,14 @@
 .include ip/demflux.spice
 
 * IP supply and bridge excitation, fed apart so that the IP current reads alone
-* Chopping transients start with uic from all nodes at zero and power up on the 5 us ramp,
-* because the loop's operating point is found only by luck. An operating point takes the DC value.
-* Give those transients a 1 ns step: with 20 ns the first time step at ff and 85 C failed at
-* 0.2 ns on the loop filter op-amp's bias node.
-Vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
-Vexc exc 0 dc {vdd} pwl(0 0 5u {vdd})
+* With powerup = 1 a transient starts with uic from all nodes at zero and powers up on the
+* 5 us ramp, because the loop's operating point is found only by luck. Give those transients a
+* 1 ns step: with 20 ns the first time step at ff and 85 C failed at 0.2 ns on the loop filter
+* op-amp's bias node. An operating point needs powerup = 0, because ngspice's transient
+* fallback for a failed operating point starts the sources from their time-zero values. The DC
+* value must stay as well: with the supplies given by pwl alone, source stepping failed.
+Vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 5u {vdd})
+Vexc exc 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 5u {vdd})
 
 * Clock through 1 kOhm with 10 ns edges; clk_held = 1 holds it high from the start. The
 * first edge comes 1 us in, because an edge at the first time point stalled a mismatch sample.

@@ -1,6 +1,6 @@
 Demflux loop_ac: chopping step response and held loop break
 
-.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=0
+.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=0 powerup=1
 .include benches/channel.inc
 
 * small field step once the loop has settled
@@ -20,6 +20,7 @@ wrdata step.txt field vout
 
 * loop break at the bridge terminals, phase 1 held
 alterparam clk_held = 1
+alterparam powerup = 0
 reset
 op
 if v(xdut.ph1) < v(vdd) / 2

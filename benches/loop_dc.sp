@@ -1,6 +1,6 @@
 Demflux loop_dc: static transfer over +-2 G, chopping
 
-.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=0
+.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=0 powerup=1
 .include benches/channel.inc
 
 * field plateaus of 100 us, the first long enough for start-up

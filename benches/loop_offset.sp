@@ -1,7 +1,7 @@
 Demflux loop_offset: residual offset at zero field, chopping
 
 * the clock at the worst duty cycle that the datasheet allows
-.param duty=0.51 bridge_offset=0 cstrap=10p clk_held=0
+.param duty=0.51 bridge_offset=0 cstrap=10p clk_held=0 powerup=1
 .include benches/channel.inc
 
 Vfield hext 0 0

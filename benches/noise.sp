@@ -1,7 +1,7 @@
 Demflux noise: input-referred noise with the choppers held, .noise estimate
 
 * ngspice has no periodic noise analysis: each chopper phase is held in turn
-.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=1
+.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=1 powerup=0
 .include benches/channel.inc
 
 Vfield hext 0 0

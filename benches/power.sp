@@ -1,6 +1,6 @@
 Demflux power: quiescent supply power, chopping, zero field
 
-.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=0
+.param duty=0.5 bridge_offset=0 cstrap=10p clk_held=0 powerup=1
 .include benches/channel.inc
 
 Vfield hext 0 0

@@ -50,6 +50,27 @@ figure. It was chosen over a looser abstol because it leaves the tolerances of t
 measurement, which reads microvolts, untouched. With it, the regrouped canary ran loop_dc to its
 end at tt, ss_cold and ff_hot, with sens_err_pct -0.000430, -0.000475 and -0.00212 % and
 nonlin_pctfs 0.000117, 0.000367 and 0.0000552 %FS (the unregrouped netlist at tt without the option
-read -0.000430 % and 0.000117 %FS), and loop_offset ran to its end at all three corners with three
-mismatch samples each (``signoff sim signoff/demflux.toml loop_dc loop_offset --corner
-tt,ss_cold,ff_hot --samples 3`` on the canary).
+read -0.000430 % and 0.000117 %FS).
+
+The same canary run of loop_offset, three mismatch samples at each corner (``signoff sim
+signoff/demflux.toml loop_dc loop_offset --corner tt,ss_cold,ff_hot --samples 3``), ran eight
+samples to their end but stopped the second tt sample before its first time point: "Transient op
+failed, timestep too small; initial timepoint: trouble with node clk". That is the operating point
+of the whole loop, which ngspice finds only through its transient fallback (see "Whole-loop
+operating point at ss_cold"). Every chopping transient therefore starts from all nodes at zero
+with ``uic`` and powers up on a 5 us supply ramp, as the channel does on a chip. The failed sample
+then ran to its end (60.52 uV), and the first tt sample read 10.1349 uV both ways. The powered-up
+loop settles to within 0.01 uV of its final residual offset by 100 us at tt, so loop_offset, power
+and the known-answer case now stop at 140 us and average the last four chopper periods.
+
+Two more stops followed from the power-up and were mended:
+
+- At ff and 85 C the first time step failed at 0.2 ns on the loop filter op-amp's bias node
+  (loop_dc and loop_offset at ff_hot, and at the crossings ff_hot_low and ff_wcs). A 1 ns print
+  step, which sets a smaller first step, ran all of them (ff_hot sample 1 of loop_offset: 8.56 uV;
+  tt sample 1: 10.1622 uV against 10.1624 uV with 20 ns).
+- The held-clock operating points of noise and loop_ac went wrong once the supplies were ramped
+  sources: ngspice's transient fallback starts a source from its time-zero value, so loop_ac at
+  ss, 3.0 V, -40 C, bcs settled with VDD near zero and a loop gain below one, and with the supplies
+  given by pwl alone source stepping failed at every corner. The supplies keep their DC value, and
+  the ramp is switched off (``powerup = 0``) for every operating point.

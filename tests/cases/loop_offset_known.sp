@@ -2,7 +2,7 @@ Demflux loop_offset known answer: a 100 uV bridge offset, no mismatch
 
 * The loop holds the bridge terminals at minus the amplifier offset, so the
 * bridge's field-dependent output must move by exactly minus the set offset.
-.param duty=0.51 bridge_offset=0 cstrap=10p clk_held=0
+.param duty=0.51 bridge_offset=0 cstrap=10p clk_held=0 powerup=1
 .include benches/channel.inc
 
 Vfield hext 0 0
