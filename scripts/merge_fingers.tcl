@@ -95,9 +95,19 @@ proc ::merge::netlist {text} {
         }
         lassign $payload model drain gate source bulk
         set group [dict get $groups $payload]
-        # A zero source area would make the model estimate one: the extraction gave that
-        # diffusion to another device on the net, so keep it at a negligible value instead.
-        set area_s [expr {max([dict get $group as], 1e-24)}]
+        # A dummy's drain and source are one net, so its area is split between them. The
+        # model estimates both areas of a device given no source area, and a token area made
+        # the operating point NaN, so any other device without one is refused.
+        if {$drain eq $source} {
+            foreach {a b} {ad as pd ps} {
+                set half [expr {([dict get $group $a] + [dict get $group $b]) / 2.0}]
+                dict set group $a $half
+                dict set group $b $half
+            }
+        } elseif {[dict get $group as] <= 0.0} {
+            error "merge: [dict get $group name] has no source area"
+        }
+        set area_s [dict get $group as]
         set text [format "%s %s %s %s %s %s w=%.6g l=%.6g ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
             [dict get $group name] $drain $gate $source $bulk $model \
             [dict get $group w] [number [dict get $group fixed l]] \

@@ -56,10 +56,15 @@ test merge-apart {other nets or another length stay apart, capacitors pass} -bod
         [regexp -line {^Cw0 A B 1.5e-15$} $text] [regexp -line {^X1 } $text]
 } -result {3 1 1 1 0}
 
-test merge-zero-source {a device given no source area keeps a negligible one, not zero} -body {
-    set line [merged_line {X9 A G S VSS sg13_hv_pmos ad=1p as=0 pd=4u ps=0 w=2u l=1u} X9]
-    expr {[param $line as] > 0 && [param $line as] < 1e-20}
-} -result 1
+test merge-dummy-areas {a dummy with drain and source on one net gets half the area on each} -body {
+    set line [merged_line {X9 A G A VDD sg13_hv_pmos ad=1p as=0 pd=4u ps=0 w=2u l=1u} X9]
+    list [near [param $line ad] 0.5e-12] [near [param $line as] 0.5e-12] \
+        [near [param $line pd] 2e-6] [near [param $line ps] 2e-6]
+} -result {1 1 1 1}
+
+test merge-zero-source {a switch given no source area is refused} -body {
+    merge::netlist {X9 A G S VDD sg13_hv_pmos ad=1p as=0 pd=4u ps=0 w=2u l=1u}
+} -returnCodes error -result {merge: X9 has no source area}
 
 # garbled input
 test merge-garbled-number {a width that is no number fails} -body {
