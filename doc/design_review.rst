@@ -111,6 +111,62 @@ pending list of the sign-off until its part is built.
        cm_err_mv, vmid_shift_mv, gate_hi_v and gate_lo_v, project rows driver_cm and driver_vmid)
        and opamp_stab (both driver loops broken at the sense ports of the real cell) at every
        corner.
+   * - R12
+     - In a fully differential driver fed from IN and VMID, the pair's gates sit at
+       VMID + 0.31 (IN - VMID) and the VMID-side resistors load the divider: VMID moves 0.1 V at
+       3.7 mA, and at ss_cold the triode sense and the pair's tails run out of headroom. Every
+       driver figure is differential, so no row sees it.
+     - high
+     - 147 kOhm rppd units on both inputs, so VMID carries at most 0.3 uA; an NMOS pair sized for
+       its gates at VMID +- 0.25 V; output common mode held within 0.1 V of VMID.
+     - Run: the driver bench prints vmid_shift_mv, gate_hi_v, gate_lo_v and cm_err_mv at every
+       corner (project rows driver_vmid and driver_cm), and at the five crossings
+       ("Demflux at the crossings"); loop_dc at ss_cold.
+   * - R13
+     - LVS of a drawn bridge amplifier builds its schematic from the op-amp cell, which held six
+       ideal wire-load capacitors.
+     - medium
+     - A bare transistor op-amp (opamp) for the bridge amplifier, and opamp_loaded, which adds the
+       estimated port loads, for the places that stay schematic. The internal estimates (10 to
+       15 fF on three nodes) are not reachable from a wrapper and were dropped: they are under 2 %
+       of the device capacitance on those nodes.
+     - Run: signoff/bridge_amp.toml (DRC, LVS, row bridge_amp_bw on the extracted block) ends in
+       SIGNOFF PASS; the loop filter, opamp_ol and opamp_stab use opamp_loaded.
+   * - R14
+     - Every whole-channel operating point came only from ngspice's transient fallback, and a
+       change of hierarchy alone stopped loop_dc at 276 us.
+     - medium
+     - Cause and fix in "Whole-channel transient stalled inside an rppd": rshunt=1e12 in the
+       options, chopping transients that power up from zero with uic and a 1 ns step, and held
+       operating points with DC supplies and no ramp.
+     - Run: the regrouped netlist kept as a canary ran loop_dc at all three corners and loop_offset
+       at all three corners with three samples each; every whole-channel bench runs at every corner
+       on the extracted core in CI.
+   * - R15
+     - In one fully differential cell the sense and feedback taps join the outputs inside the cell,
+       so a bench cannot break the driver's loops on the real cell.
+     - medium
+     - SENSEP and SENSEN are ports of strap_driver, tied to STRP and STRN in demflux.
+     - Run: opamp_stab breaks both driver loops at the sense ports of the real cell by double
+       injection, at 1 and 50 pF per pin (rows opamp_pm and driver_cm_pm) at every corner. The
+       bridge amplifier's op-amp loops in opamp_stab are built from the opamp and bridge_fb cells
+       with estimated loads, because the drawn block has no port at which to break them.
+   * - R16
+     - The first strap driver was two single-ended cells with an undegenerated pair and a common
+       mode set by a unity inverter, and the review table called its pair degenerated.
+     - medium
+     - Replaced by the driver of R12 and R15; R11 now says what the first cut held.
+     - Run: the driver bench and opamp_stab on the new cell at every corner.
+   * - R17
+     - The startup bench did not show that the start-up circuit is needed: the beta multiplier left
+       zero current by itself on the 1 ms ramp.
+     - medium
+     - The startup bench also starts a second bias from the zero-current state held by initial
+       conditions with VDD up, and prints iref_ua for both.
+     - Run: row startup on both starts at every corner. One-off run with the start-up device
+       removed: the zero state held at tt (4e-8 uA) and ss_cold (4e-9 uA, where the ramp did not
+       start it either) and was left through leakage at ff_hot ("Demflux at the crossings"). The
+       planted start-up fault is still caught.
 
 Cases checked and found sound in the review: loop arithmetic, bridge slope, gain 50 from Rf and RG,
 the noise sum, the power sum, the common-mode chain at VDD/2, loop polarity in both held phases, no
