@@ -8,8 +8,10 @@ Vcm CM 0 {vdd/2}
 Vin INP CM dc 0 ac 1
 
 * unity-gain DC bias, open at signal frequencies
+* Keep Rdc far below the 1 TOhm that rshunt puts on every node: with 1 GOhm the divider read as
+* 3.0 to 3.7 mV of offset.
 Xdut INP INN OUT IB VDD VSS opamp_loaded
-Rdc OUT INN 1G
+Rdc OUT INN 1meg
 Cdc INN VSS 1
 
 * load of one bridge amplifier output

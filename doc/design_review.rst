@@ -31,8 +31,9 @@ pending list of the sign-off until its part is built.
      - high
      - Bridge amplifier -3 dB at 500 kHz or more at ss_cold; chopping crossover 25 kHz at tt.
      - Exists: loop_ac.bw_khz from a chopping step response and loop_ac.pm_deg from the held loop
-       break, at every corner; project row bridge_amp_bw. Not run yet: the one-off chopping step at
-       ss, 85 C, 3.0 V, wcs.
+       break, at every corner; project row bridge_amp_bw. Run once at ss, 85 C, 3.0 V, wcs
+       ("Demflux at the crossings"): 16.1 kHz from the chopping step against 17.6 kHz for the held
+       loop's crossover, with the bridge amplifier at 451 kHz, below its 500 kHz budget (listed).
    * - R3
      - At ss_cold and 3.0 V a single pair cannot take the driver input 0.87 V away from VMID, and
        one sign of full scale clips.
@@ -56,8 +57,9 @@ pending list of the sign-off until its part is built.
      - A 1 mV/V bridge offset is 1.2 G at 85 C; with 2 G of field the loop needs 3.2 mA plus ripple.
      - high
      - Range budget of +-2 G plus +-1 mV/V plus ripple; driver linear to +-3.7 mA.
-     - Not run yet: loop_dc with the bridge offset at +1 and -1 mV/V at ss_cold and at ss, 85 C,
-       3.0 V, wcs (listed). The driver's range row covers the block.
+     - Run once: loop_dc with the bridge offset at +1 and -1 mV/V at ss_cold and at ss, 85 C,
+       3.0 V, wcs ("Demflux at the crossings"), nonlinearity 0.015 %FS at worst. The driver's range
+       row covers the block.
    * - R6
      - In common mode each bridge amplifier op-amp follows through Rf into its own input
        capacitance, a pole that can leave 28 deg of margin.
@@ -69,8 +71,8 @@ pending list of the sign-off until its part is built.
      - The offset budget at ff_hot came to 195 to 203 uV against 200 uV.
      - high
      - Loop-filter op-amp offset 3 sigma 1.5 mV or less, ripple and delay 30 uV or less.
-     - Exists: row offset, 20 seeds at each corner. Not run yet: the op-amp block bench with each
-       seed's offset printed (listed).
+     - Exists: row offset, 20 seeds at each corner, and opamp_ol printing each seed's offset_mv
+       (stretch row opamp_offset at the 1.5 mV budget, 1.88 mV at ff_hot, listed).
    * - R8
      - The driver's output common-mode loop had no bench, and the op-amp input range could not
        reach 2.1 V at 3.0 V.

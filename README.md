@@ -15,46 +15,75 @@ amplifier's offset and 1/f noise.
                                                    |                   |
  AMR bridge  INP/INN --> chopper --> bridge_amp --> chopper --> loop_filter --> strap_driver --> STRP/STRN
     ^                                 (gain 50)                (integrator,     (class-AB,          |
-    |                                                            VMID)           gain 0.8 x 2)      |
+    |                                                            VMID)           gain 1.6)          |
     +-- field seen = H_ext - I_strap x 1 G/mA <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <-----------+
  bias (beta multiplier with start-up) --> 10 uA to each op-amp and the driver
 ```
 
 ## Results
 
-Every figure below is on the schematic, with the kit's junction-area estimate and estimated wire
-loads, and no layout. They come from one run of `.ci/run` (`make check`, which ends in
-`signoff run signoff/demflux.toml`) on a clean clone of commit 432770e, on 2026-12-22; later
-commits changed only documents. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C,
-worst-case passives) and ff_hot (ff, 3.6 V, 85 C, best-case passives). The noise rows are held at
-27 C at each process corner.
+The chopper and the bridge amplifier are drawn in Magic and every whole-channel figure below runs
+them extracted (capacitance only); every other block is its schematic with estimated wire loads.
+The figures come from one run of `.ci/run` (`make check`, which ends in `signoff run` on each
+configuration) on a clean clone of commit 4f3fedb on 2026-12-23, which took 29.0 minutes on 8
+cores. Later commits changed the op-amp bench's DC feedback resistor and documents only. The
+corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff,
+3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process corner.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| sensitivity error | +-0.5 % | -0.0004 % | -0.0005 % | -0.0021 % |
-| nonlinearity over +-2 G | 0.1 %FS | 0.0001 %FS | 0.0004 %FS | 0.0001 %FS |
-| residual offset, \|mean\| + 3 sigma of 20 samples | 200 uV | 69.5 uV | 60.6 uV | 78.2 uV |
-| input-referred noise at 100 kHz (.noise estimate, choppers held) | 15 nV/rtHz | 9.03 | 9.37 | 8.74 |
-| closed-loop bandwidth (chopping step) | 10 kHz min | 28.2 kHz | 25.5 kHz | 30.9 kHz |
-| loop phase margin (choppers held) | 45 deg min | 84.0 deg | 83.9 deg | 84.7 deg |
-| worst op-amp phase margin in place | 55 deg min | 80.0 deg | 94.3 deg | 65.0 deg |
-| bias current after a 1 ms supply ramp | 4 uA min | 9.97 uA | 7.49 uA | 13.4 uA |
-| quiescent power | 12 mW | 10.1 mW | not a row | not a row |
-| clock non-overlap gap | 2 ns min | 10.6 ns | 9.88 ns | 11.1 ns |
-| SFDR on the model | 66 dB min | not built | not built | not built |
-| model against transistors | +-1 % | not built | not built | not built |
+| row | limit | tt | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|
+| sensitivity error | +-0.5 % | -0.0002 % | -0.0004 % | -0.0008 % | extracted core |
+| nonlinearity over +-2 G | 0.1 %FS | 0.0001 %FS | 0.0004 %FS | 0.00004 %FS | extracted core |
+| residual offset, \|mean\| + 3 sigma of 20 samples, CLK at 51 % | 200 uV | 45.8 uV | 40.8 uV | 54.1 uV | extracted core |
+| input-referred noise at 100 kHz (.noise estimate, choppers held) | 15 nV/rtHz | 9.70 | 9.95 | 9.48 | extracted core |
+| closed-loop bandwidth (chopping step) | 10 kHz min | 27.5 kHz | 24.9 kHz | 30.1 kHz | extracted core |
+| loop phase margin (choppers held) | 45 deg min | 85.7 deg | 86.1 deg | 86.0 deg | extracted core |
+| worst op-amp phase margin in place | 55 deg min | 80.1 deg | 80.2 deg | 65.1 deg | schematic |
+| bias current, 1 ms supply ramp and held zero-current start | 4 uA min | 9.97 uA | 7.49 uA | 13.4 uA | schematic |
+| quiescent power | 12 mW | 9.85 mW | not a row | not a row | extracted core |
+| clock non-overlap gap | 2 ns min | 10.6 ns | 9.85 ns | 11.1 ns | extracted choppers as load |
+| SFDR on the model | 66 dB min | not built | not built | not built | |
+| model against transistors | +-1 % | not built | not built | not built | |
 
-The project adds rows of its own from the block budgets and the design review: the driver's
-common-mode phase margin at 1 and 50 pF per strap pin (92.7 deg worst, ff_hot at 50 pF), driver
-HD2 and HD3 at 1 mA peak (-80.9 and -63.1 dBc worst, ff_hot), the driver's linear range (4.29 mA
-worst), the bridge amplifier's bandwidth in place (581 kHz worst), the op-amp's gain-bandwidth
-(30.4 MHz worst), the chopper's on resistance (75.5 Ohm worst, ss_cold), and the shift of the
-residual offset for a 100 uV bridge offset (-100.0 uV at ss_cold and ff_hot). All of them are met.
+The worst op-amp margin is the bridge amplifier's common-mode loop, which opamp_stab builds from the
+op-amp and feedback cells with estimated loads, because the drawn block has no port at which to
+break it. The project adds rows of its own from the block budgets and the design review. All are
+met in the same run:
 
-That run ended in SIGNOFF OPEN: everything that failed is on the pending list, so it is not a
-sign-off. What stays open is listed, with its reason, in `signoff/pending`: the real-number model
-and its two rows, the drawn core, two of the four planted faults, the datasheet, the one-off runs at
-the crossings, and the driver's common-mode circuit.
+| project row | limit | worst | where |
+|---|---|---|---|
+| driver common-mode phase margin, 1 and 50 pF per strap pin | 45 deg min | 65.3 deg | ss_cold, 50 pF |
+| driver HD2, HD3 at 1 mA peak, 1 kHz | -60 dBc max | -122.5, -68.7 dBc | ff_hot |
+| driver linear range | 3.7 mA min | 4.30 mA | ff_hot |
+| driver output common mode against VMID | +-100 mV | -41.3 mV | ff_hot |
+| VMID moved by the driver | +-10 mV | 8.55 mV | ff_hot |
+| bridge amplifier -3 dB in place (extracted) | 500 kHz min | 581 kHz | tt |
+| op-amp gain-bandwidth | 25 MHz min | 30.4 MHz | ff_hot |
+| chopper on resistance (extracted) | 100 Ohm max | 68.2 Ohm | ss_cold |
+| offset shift for a 100 uV bridge offset | -100 +- 2 uV | -100.0 uV | ss_cold, ff_hot |
+
+The stretch rows print: noise at most 10 nV/rtHz is met (9.95 at worst), and the op-amp's own
+offset against the plan's 1.5 mV budget is not (1.88 mV at ff_hot, from `signoff sim
+signoff/demflux.toml opamp_ol` after the bench fix; the CI run read 5.48 mV through the fault in
+"Op-amp bench offset read through rshunt").
+
+The drawn blocks each sign off on their own, with zero DRC errors in the kit's deck, an LVS match
+and their row on the extracted layout at every corner (SIGNOFF PASS in the same run):
+
+| block | area | wiring capacitance | configuration |
+|---|---|---|---|
+| chopper (one cell, used twice) | 2,884 um^2 (72.8 x 39.6 um) | 0.41 pF | `signoff/chopper.toml` |
+| bridge_amp (both op-amps and the feedback row) | 77,642 um^2 (163 x 471 um) | 2.3 pF | `signoff/bridge_amp.toml` |
+
+![chopper layout](doc/images/chopper.png)
+![bridge amplifier layout](doc/images/bridge_amp.png)
+
+The whole-channel configuration ended in SIGNOFF OPEN: everything that failed is on the pending
+list, so it is not a sign-off. Both planted circuit faults and the chopper's layout fault were
+caught. What stays open is listed, with its reason, in `signoff/pending`: the real-number model and
+its two rows, the model fault, the datasheet, and four budgets of the plan missed by a measured
+figure (the op-amp's offset, and at the crossings the op-amp's gain-bandwidth, the bridge
+amplifier's bandwidth and one held operating point). The crossings are in `doc/crossings.rst`.
 
 ## Quick start
 
@@ -62,8 +91,11 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make typical    # the whole circuit at typical, chopping; prints the sensitivity error
-make check      # builds the bridge model, runs the project's tests, then signs off every configuration
+make check      # builds the bridge model and the drawn core, runs the project's tests, then signs off every configuration
 ```
+
+`make crossings` reruns the one-off runs at the crossings of the ranges, and `make pictures`
+redraws the layout PNGs.
 
 `make check` is also what continuous integration runs (`.ci/run`, which first installs the Debian
 packages it needs).
@@ -76,6 +108,8 @@ packages it needs).
 | ngspice 45 with OSDI | every bench |
 | OpenVAF | compiles `models/amr_bridge.va` to `build/osdi/amr_bridge.osdi` |
 | `signoff` | the project's sign-off: runs the benches at every corner and mismatch sample and holds each figure to its row |
+| Magic 8.3 with the kit's tech files | draws the chopper and bridge amplifier from `layout/*.tcl` |
+| KLayout (Python module) | the layout pictures only (`make pictures`) |
 | Tcl 8.6 with tcllib, make, patch | measurement scripts, tests, the build |
 
 `signoff run signoff/demflux.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
@@ -101,11 +135,11 @@ that range.
 |---|---|---|
 | demflux | `ip/demflux.spice` | the whole IP, wired |
 | clockgen | `ip/clockgen.spice` | non-overlapping two-phase clock from hv_inv and hv_nand2 |
-| chopper | `ip/chopper.spice` | four transmission gates between half-size dummies |
-| bridge_amp | `ip/bridge_amp.spice`, `ip/bridge_fb.spice` | two op-amps, Rf and RG in rppd, gain 50 |
-| opamp | `ip/opamp.spice` | two-stage folded-cascode Miller op-amp |
+| chopper | `ip/chopper.spice`, `layout/chopper.tcl` | four transmission gates between half-size dummies, drawn |
+| bridge_amp | `ip/bridge_amp.spice`, `ip/bridge_fb.spice`, `layout/bridge_amp.tcl` | two op-amps, Rf and RG in rppd, gain 50, drawn |
+| opamp | `ip/opamp.spice`, `ip/opamp_loaded.spice` | two-stage folded-cascode Miller op-amp; the second file adds estimated port loads where it stays schematic |
 | loop_filter | `ip/loop_filter.spice`, `ip/loop_network.spice` | difference integrator and the VMID divider |
-| strap_driver | `ip/strap_driver.spice`, `ip/strap_amp.spice` | class-AB strap drive, about 6 mA/V |
+| strap_driver | `ip/strap_driver.spice` | fully differential, degenerated NMOS pair, class-AB outputs, triode-sensed common mode, 6.15 mA/V |
 | bias | `ip/bias.spice` | 10 uA beta multiplier with start-up, four sinks |
 
 The bridge itself is a bench model in Verilog-A (`models/amr_bridge.va`): four strips, the strap
@@ -114,7 +148,14 @@ The bridge itself is a bench model in Verilog-A (`models/amr_bridge.va`): four s
 ## Benches
 
 Whole-channel benches share one fixture (`benches/channel.inc`): the bridge, the strap and sense
-resistor, the clock through 1 kOhm with 10 ns edges, and pad capacitance.
+resistor, the clock through 1 kOhm with 10 ns edges, and pad capacitance. Chopping transients
+start from zero and power up on a 5 us supply ramp, because ngspice finds the loop's operating
+point only by luck ("Whole-channel transient stalled inside an rppd"). The drawn core enters them
+as the extraction of `signoff extract`, with each group of fingers merged into one device by
+`scripts/merge_fingers.tcl`, which keeps the extracted areas and capacitors. Per finger, loop_dc at
+tt had not finished after 18 CPU-minutes; merged it takes 6.6 minutes. The whole-channel
+configuration does not run LVS on that merged netlist: it is built from the extractions that pass
+LVS in the blocks' own configurations, and the merge has its own tests.
 
 | bench | what it prints |
 |---|---|
@@ -124,8 +165,13 @@ resistor, the clock through 1 kOhm with 10 ns edges, and pad capacitance.
 | loop_ac | closed-loop bandwidth from a chopping step, loop phase margin with the choppers held |
 | power | supply power less the strap current |
 | opamp_stab | phase margin of every op-amp loop in place, and of the driver's common-mode loop |
-| startup | bias current after a 1 ms supply ramp |
+| startup | bias current after a 1 ms supply ramp and from the held zero-current state |
 | noc | clock phase gap |
+| driver | strap driver transfer, HD2 and HD3, VMID and common mode over the input range |
+| opamp_ol | op-amp gain, gain-bandwidth, noise and each mismatch sample's offset |
+| bridge_amp_ac | bridge amplifier bandwidth and noise, loaded by the output chopper and loop filter |
+| chopper_ron | on resistance of each chopper gate, the chopper alone |
+| chopper_offset | chopped residual offset of the chopper with its clock generator (no row) |
 
 Waveform measurements (averages over whole chopper periods, the best-fit line, the step-response
 bandwidth, loop phase margins) are Tcl in `scripts/`, with their own tests under `tests/`.
@@ -133,4 +179,5 @@ bandwidth, loop phase margins) are Tcl in `scripts/`, with their own tests under
 ## Documents
 
 `doc/design_review.rst` holds the review of the plan with the test or run for each finding.
-`doc/failures/` keeps one note for each design failure met so far, with its cause and fix.
+`doc/crossings.rst` holds the one-off runs at the crossings of the ranges. `doc/failures/` keeps
+one note for each design failure met so far, with its cause and fix.
