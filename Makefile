@@ -63,7 +63,7 @@ signoff: kit osdi extract
 # One-off runs at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 crossings: kit osdi extract
-	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc \
+	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 check: test signoff
