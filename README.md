@@ -23,12 +23,13 @@ amplifier's offset and 1/f noise.
 ## Results
 
 The chopper and the bridge amplifier are drawn in Magic and every whole-channel figure below runs
-them extracted (capacitance only); every other block is its schematic with estimated wire loads.
-The figures come from one run of `.ci/run` (`make check`, which ends in `signoff run` on each
-configuration) on a clean clone of commit 4f3fedb on 2026-12-23, which took 29.0 minutes on 8
-cores. Later commits changed only the op-amp bench's DC feedback resistor, the Makefile's crossings target and documents. The
-corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff,
-3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process corner.
+them extracted (capacitance only); every other block is its schematic with estimated wire loads. The
+figures come from one run of `.ci/run` (`make check`, which ends in `signoff run` on each
+configuration) on a clean clone of commit 4f3fedb on 2026-12-23, which took 29.0 minutes on 8 cores.
+Later commits changed only the op-amp bench's DC feedback resistor, the Makefile's crossings target
+and documents. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and
+ff_hot (ff, 3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process
+corner.
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
