@@ -24,11 +24,12 @@ amplifier's offset and 1/f noise.
 
 The chopper and the bridge amplifier are drawn in Magic and every whole-channel figure below runs
 them extracted (capacitance only); every other block is its schematic with estimated wire loads. The
-figures come from one run of `.ci/run` (`make check`, which ends in `signoff run` on each
-configuration) on a clean clone of commit 4f3fedb on 2026-12-23, which took 29.0 minutes on 8 cores.
-Later commits changed only the op-amp bench's DC feedback resistor, the Makefile's crossings target
-and documents. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and
-ff_hot (ff, 3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process
+figures come from a run of `.ci/run` (`make check`, which ends in `signoff run` on each
+configuration) on a clean clone of commit 38e41d7 on 2026-12-23, which took 31.7 minutes on 8 cores
+and ended as described below. A run on commit 4f3fedb, before the op-amp bench's DC feedback was
+mended, took 29.0 minutes and gave the same figures but for the op-amp rows. Later commits changed
+documents only. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives)
+and ff_hot (ff, 3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process
 corner.
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
@@ -59,14 +60,13 @@ met in the same run:
 | driver output common mode against VMID | +-100 mV | -41.3 mV | ff_hot |
 | VMID moved by the driver | +-10 mV | 8.55 mV | ff_hot |
 | bridge amplifier -3 dB in place (extracted) | 500 kHz min | 581 kHz | tt |
-| op-amp gain-bandwidth | 25 MHz min | 30.4 MHz | ff_hot |
+| op-amp gain-bandwidth | 25 MHz min | 30.3 MHz | ff_hot |
 | chopper on resistance (extracted) | 100 Ohm max | 68.2 Ohm | ss_cold |
 | offset shift for a 100 uV bridge offset | -100 +- 2 uV | -100.0 uV | ss_cold, ff_hot |
 
-The stretch rows print: noise at most 10 nV/rtHz is met (9.95 at worst), and the op-amp's own
-offset against the plan's 1.5 mV budget is not (1.88 mV at ff_hot, from `signoff sim
-signoff/demflux.toml opamp_ol` after the bench fix; the CI run read 5.48 mV through the fault in
-"Op-amp bench offset read through rshunt").
+The stretch rows print: noise at most 10 nV/rtHz is met (9.95 at worst), and the op-amp's own offset
+against the plan's 1.5 mV budget is not (1.88 mV at ff_hot). The run on 4f3fedb read 5.48 mV there
+through the fault in "Op-amp bench offset read through rshunt".
 
 The drawn blocks each sign off on their own, with zero DRC errors in the kit's deck, an LVS match
 and their row on the extracted layout at every corner (SIGNOFF PASS in the same run):
