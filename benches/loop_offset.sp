@@ -11,7 +11,10 @@ Vfield hext 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 140u 0 50n uic
+
+* Stop at 110 us: over the 60 samples of a full sign-off run, the last four periods
+* there sit within 0.03 uV of those of a 140 us run
+tran 1n 110u 0 50n uic
 let vbridge = v(nbridge#outp_i) - v(nbridge#outn_i)
 let vterminal = v(bridge_p) - v(bridge_n)
 wrdata loop_offset.txt vbridge vterminal

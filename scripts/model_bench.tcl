@@ -1,0 +1,262 @@
+# Real-number model at one corner, from block benches
+
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts block_params.tcl]
+source [file join $root scripts model.tcl]
+source [file join $root scripts spectrum.tcl]
+
+# Channel constants: 100 kHz chopping, 250 mV/G
+set clk_hz 100e3
+set chop_period 10e-6
+set target_slope 0.25
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+proc required_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "model_bench: $name is not set; run this under signoff"
+    }
+    return $env($name)
+}
+
+proc run_ngspice {dir} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    set channel [open [file join $dir run.log] r]
+    set log [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed in $dir: [lindex [split [string trim $log] \n] end]"
+    }
+    foreach pattern {{(?i)^\s*error\M} {simulation\(s\) aborted} {Timestep too small} {doAnalyses:}} {
+        if {[regexp -line -- $pattern $log line]} {
+            error "ngspice reported an error in $dir: [string trim $line]"
+        }
+    }
+    return $log
+}
+
+proc write_spiceinit {dir} {
+    global env
+    set osdi [file join [required_env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set norefvalue"
+    puts $channel "set numdgt=10"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $channel "osdi '[file join $osdi $model.osdi]'"
+    }
+    close $channel
+}
+
+proc block {name deck expected {post {}}} {
+    global root run_dir cells header netlist env
+    set dir [file join $run_dir $name]
+    file mkdir $dir
+    write_spiceinit $dir
+    set channel [open [file join $dir run.sp] w]
+    puts $channel [params::deck_text $deck $root $cells $header $netlist]
+    close $channel
+
+    puts "model_bench: simulating $name from $deck"
+    flush stdout
+    set log [run_ngspice $dir]
+    set found [params::figures $log]
+    if {[llength $post] > 0} {
+        set env(SIGNOFF_DIR) $dir
+        if {[catch {exec tclsh [file join $root scripts bench_post.tcl] {*}$post 2>@1} output]} {
+            error "post of $name failed: $output"
+        }
+        set found [dict merge $found [params::figures $output]]
+    }
+    foreach key $expected {
+        if {![dict exists $found $key]} {
+            error "$name printed no $key"
+        }
+    }
+    return $found
+}
+
+# Block benches at this corner
+proc block_parameters {} {
+    global run_dir clk_hz
+    set parameters [dict create]
+
+    set amp [block bridge_amp benches/bridge_amp_ac.sp {gain_db f3db_khz}]
+    set gain [expr {pow(10.0, [dict get $amp gain_db] / 20.0)}]
+    set pole [expr {1e3 * [dict get $amp f3db_khz]}]
+    dict set parameters amp_gain $gain
+    dict set parameters amp_pole_hz $pole
+    figure amp_gain $gain
+    figure amp_pole_khz [expr {$pole / 1e3}]
+    figure eta [params::eta $pole $clk_hz]
+
+    set filter [block loop_filter benches/loop_filter_ac.sp {rc_us int_gain_db}]
+    dict set parameters int_rc_s [expr {1e-6 * [dict get $filter rc_us]}]
+    dict set parameters int_gain [expr {pow(10.0, [dict get $filter int_gain_db] / 20.0)}]
+    figure int_rc_us [dict get $filter rc_us]
+    figure int_gain_db [dict get $filter int_gain_db]
+
+    set opamp [block opamp benches/opamp_ol.sp {offset_mv}]
+    dict set parameters int_offset_v [expr {1e-3 * [dict get $opamp offset_mv]}]
+    figure int_offset_mv [dict get $opamp offset_mv]
+
+    set clock [block clock benches/noc.sp {gap_rise_ns gap_fall_ns} {gaps}]
+    set gap [expr {0.5e-9 * ([dict get $clock gap_rise_ns] + [dict get $clock gap_fall_ns])}]
+    dict set parameters gap_s $gap
+    figure gap_ns [expr {1e9 * $gap}]
+
+    set driver [block driver benches/driver.sp {gm_ma_v hd2_db hd3_db fund_ma} {range + harmonics}]
+    set gm [expr {1e-3 * [dict get $driver gm_ma_v]}]
+    set columns [measure::read_columns [file join $run_dir driver sweep.txt]]
+    set xs [dict get $columns x]
+    set currents [dict get $columns iout]
+    set amplitude [expr {1e-3 * [dict get $driver fund_ma] / $gm}]
+    lassign [params::driver_poly $xs $currents $gm [dict get $driver hd2_db] \
+        [dict get $driver hd3_db] $amplitude 0.35] c2 c3
+    # The model clamps at the sweep's ends, below the driver's true limit
+    set limit [expr {min(abs([lindex $currents 0]), abs([lindex $currents end]))}]
+    dict set parameters drv_gm $gm
+    dict set parameters drv_c2 $c2
+    dict set parameters drv_c3 $c3
+    dict set parameters drv_imax_a $limit
+    figure drv_gm_ma_v [expr {1e3 * $gm}]
+    figure drv_hd2_db [dict get $driver hd2_db]
+    figure drv_hd3_db [dict get $driver hd3_db]
+    figure drv_c2 $c2
+    figure drv_c3 $c3
+    figure drv_imax_ma [expr {1e3 * $limit}]
+
+    # bridge and supplies of the corner
+    dict set parameters temp_c [required_env SIGNOFF_TEMP]
+    dict set parameters vexc [required_env SIGNOFF_VDD]
+    dict set parameters int_swing_v [expr {[required_env SIGNOFF_VDD] / 2.0 - 0.3}]
+    return $parameters
+}
+
+# Field plateaus into a PWL file, 1 us steps between them; returns the plateau ends
+proc write_plateaus {path fields holds} {
+    set channel [open $path w]
+    puts $channel "# time_s field_g"
+    set t 0.0
+    set ends {}
+    foreach field $fields hold $holds {
+        if {$t > 0} {
+            puts $channel [format "%.9g %.9g" [expr {$t + 1e-6}] $field]
+        } else {
+            puts $channel [format "%.9g %.9g" $t $field]
+        }
+        set t [expr {$t + $hold}]
+        puts $channel [format "%.9g %.9g" $t $field]
+        lappend ends $t
+    }
+    close $channel
+    return $ends
+}
+
+# Static sensitivity of the model over field plateaus
+proc model_sensitivity {name parameters fields holds} {
+    global run_dir vvp chop_period target_slope
+    set dir [file join $run_dir $name]
+    file mkdir $dir
+    set stim [file join $dir field.pwl]
+    set ends [write_plateaus $stim $fields $holds]
+    set out [file join $dir record.txt]
+    dict set parameters stim $stim
+    dict set parameters stop_s [lindex $ends end]
+    model::run $vvp $parameters $out
+    set record [model::read_record $out]
+    set outputs [params::plateau_outputs [dict get $record t] [dict get $record vout] \
+        $ends 4 $chop_period]
+    foreach field $fields output $outputs {
+        puts [format "  model field %+.3f G: output %+.6f V" $field $output]
+    }
+    lassign [measure::line_fit $fields $outputs] slope intercept
+    return $slope
+}
+
+# SFDR of the model for a 1 G, 1 kHz field
+proc model_sfdr {parameters} {
+    global run_dir vvp chop_period clk_hz
+    set dir [file join $run_dir tone]
+    file mkdir $dir
+    set samples 4096
+    set settle 1e-3
+    set out [file join $dir record.txt]
+    dict set parameters tone_amp_g 1.0
+    dict set parameters tone_hz 1e3
+    dict set parameters stop_s [expr {$settle + $samples * $chop_period}]
+    model::run $vvp $parameters $out
+    set record [model::read_record $out]
+    set outputs [lrange [dict get $record vout] end-[expr {$samples - 1}] end]
+    if {[llength $outputs] != $samples} {
+        error "tone: [llength $outputs] periods recorded, $samples expected"
+    }
+    return [spectrum::sfdr $outputs $clk_hz 1e3 100.0 20e3]
+}
+
+# Transistor sensitivity from a short whole-channel run
+proc transistor_sensitivity {fields ends} {
+    global run_dir chop_period
+    block channel benches/loop_sens.sp {}
+    set columns [measure::read_columns [file join $run_dir channel loop_sens.txt]]
+    set times [dict get $columns time]
+    set outputs {}
+    foreach field $fields t_end $ends {
+        set output [measure::period_mean $times [dict get $columns vout] $t_end $chop_period 4]
+        puts [format "  transistors field %+.3f G: output %+.6f V" $field $output]
+        lappend outputs $output
+    }
+    lassign [measure::line_fit $fields $outputs] slope intercept
+    return $slope
+}
+
+# Main
+if {[llength $argv] != 1 || [lindex $argv 0] ni {sfdr agreement}} {
+    puts stderr "usage: model_bench.tcl sfdr|agreement"
+    exit 2
+}
+set task [lindex $argv 0]
+if {[catch {
+    set run_dir [required_env SIGNOFF_DIR]
+    set header [required_env SIGNOFF_HEADER]
+    set netlist [required_env SIGNOFF_NETLIST]
+    set cells [params::netlist_cells $netlist]
+    set vvp [file join $root build model demflux.vvp]
+    if {![file exists $vvp]} {
+        error "no compiled model $vvp; run make model"
+    }
+
+    set parameters [block_parameters]
+
+    if {$task eq "sfdr"} {
+        set slope [model_sensitivity steps $parameters {-2 -1 0 1 2} [lrepeat 5 200e-6]]
+        figure sens_err_pct [expr {100.0 * ($slope / $target_slope - 1.0)}]
+        set result [model_sfdr $parameters]
+        figure sfdr_db [dict get $result sfdr_db]
+        figure spur_hz [dict get $result spur_hz]
+        figure spur_db [dict get $result spur_db]
+    } else {
+        # Both runs share the plateaus of benches/loop_sens.sp
+        set fields {-1 1}
+        set ends {120e-6 220e-6}
+        set model_slope [model_sensitivity steps $parameters $fields {120e-6 100e-6}]
+        set slope [transistor_sensitivity $fields $ends]
+        figure model_slope_v_g $model_slope
+        figure transistor_slope_v_g $slope
+        figure sens_diff_pct [expr {100.0 * ($model_slope / $slope - 1.0)}]
+    }
+} message]} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
