@@ -2,6 +2,11 @@
 
 package require tcltest
 namespace import ::tcltest::*
+
+# Keep scratch files out of the worktree
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] demflux_spectrum_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spectrum.tcl]
 
@@ -190,3 +195,4 @@ test command-line-error {the script exits 1 on a missing file} -body {
 } -result {1 1 CHILDSTATUS 1}
 
 cleanupTests
+file delete -force $scratch
