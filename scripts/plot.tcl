@@ -59,7 +59,7 @@ proc ::plot::round_step {span target} {
 
 # Label a decade with an SI prefix
 proc ::plot::decade_label {exponent} {
-    set prefixes {-15 f -12 p -9 n -6 µ -3 m 0 {} 3 k 6 M 9 G 12 T}
+    set prefixes [list -15 f -12 p -9 n -6 \u00b5 -3 m 0 {} 3 k 6 M 9 G 12 T]
     set group [expr {int(floor($exponent / 3.0)) * 3}]
     if {![dict exists $prefixes $group]} {
         return "1e$exponent"
@@ -344,7 +344,7 @@ proc ::plot::svg {spec} {
 proc ::plot::chart {path spec} {
     set svg_path $path.svg
     set png_path $path.png
-    if {[auto_execok magick] eq ""} {
+    if {![info exists ::env(PATH)] || [auto_execok magick] eq ""} {
         error "plot: ImageMagick (magick) is not installed"
     }
     set text [svg $spec]

@@ -47,7 +47,7 @@ test map-linear {linear axes map the end points to the frame corners} -body {
 } -result {{80.00,352.00 610.00,58.00} 1}
 
 test map-log {log axes map decades evenly, high y at the top} -body {
-    set spec [one_panel {title "Frequency (Hz)" scale log} {title "Noise (V/√Hz)" scale log} \
+    set spec [one_panel {title "Frequency (Hz)" scale log} [list title "Noise (V/\u221aHz)" scale log] \
                   [dict create name tt x {10 100 1e5} y {1000 10 1}]]
     set svg [plot::svg $spec]
     list [end_points $svg] [string match {*"80.00,58.00 212.50,254.00 610.00,352.00"*} $svg]
@@ -146,7 +146,7 @@ test no-series {a panel without series fails} -body {
 # PNG output
 test png-size {one panel gives a 640 x 400 PNG, two give 640 x 640} -body {
     set base [file join [temporaryDirectory] plot_one]
-    set panel [dict create x {title "Time (µs)"} y {title "Output (V)"} \
+    set panel [dict create x [list title "Time (\u00b5s)"] y {title "Output (V)"} \
                    series [list [dict create name tt x {0 100 200} y {0 0.25 0.25} markers 1]]]
     lassign [plot::chart $base [dict create title "Step" panels [list $panel]]] svg_one png_one
     lassign [plot::chart ${base}_two [dict create panels [list $panel $panel]]] svg_two png_two
