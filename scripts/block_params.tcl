@@ -196,3 +196,45 @@ proc ::params::plateau_outputs {times outputs plateau_ends window_periods period
     }
     return $result
 }
+
+# Simulator set-up in a run folder: one thread and the kit's compiled devices
+proc ::params::write_spiceinit {dir pdk_root} {
+    set osdi [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
+    if {![file isdirectory $osdi]} {
+        error "write_spiceinit: no ihp-sg13g2 OSDI folder under $pdk_root"
+    }
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set norefvalue"
+    puts $channel "set numdgt=10"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $channel "osdi '[file join $osdi $model.osdi]'"
+    }
+    close $channel
+}
+
+# Run run.sp in a folder; fail on a non-zero exit or any error ngspice prints
+proc ::params::run_ngspice {dir} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    if {![file readable [file join $dir run.log]]} {
+        error "ngspice left no log in $dir: $message"
+    }
+    set channel [open [file join $dir run.log] r]
+    set log [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed in $dir: [lindex [split [string trim $log] \n] end]"
+    }
+    foreach line [split $log \n] {
+        foreach pattern {{(?i)^\s*error\M} {simulation\(s\) aborted} {Timestep too small} {doAnalyses:} {(?i)\mfailed!}} {
+            if {[regexp -- $pattern $line]} {
+                error "ngspice reported an error in $dir: [string trim $line]"
+            }
+        }
+    }
+    return $log
+}

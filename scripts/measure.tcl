@@ -5,7 +5,7 @@ package provide demflux::measure 1.0
 
 namespace eval ::measure {
     namespace export read_columns period_mean plateaus line_fit nonlinearity step_bandwidth \
-        loop_margin crossings harmonic
+        loop_gain loop_margin crossings harmonic
 }
 
 # Read a whitespace table with one header line of names
@@ -288,11 +288,11 @@ proc ::measure::response_gain {error_wave dt f period} {
     return [expr {hypot($h_re, $h_im) / abs($sinc)}]
 }
 
-# Phase margin from a double injection at one break point.
-# Run 1 drives a series source from the loop's output side to its input
-# side; run 2 injects 1 A into the output side. With Tv = -v_out/v_in and
+# Loop gain from a double injection at one break point, as magnitudes and unwrapped
+# phases in degrees. Run 1 drives a series source from the loop's output side to its
+# input side; run 2 injects 1 A into the output side. With Tv = -v_out/v_in and
 # Ti = 1/i_forward - 1, T = (Tv Ti - 1) / (Tv + Ti + 2).
-proc ::measure::loop_margin {freqs v_out v_in i_forward} {
+proc ::measure::loop_gain {freqs v_out v_in i_forward} {
     set count [llength $freqs]
     if {$count < 3 || [llength $v_out] != $count || [llength $v_in] != $count
             || [llength $i_forward] != $count} {
@@ -325,6 +325,13 @@ proc ::measure::loop_margin {freqs v_out v_in i_forward} {
         lappend magnitudes [expr {hypot($re, $im)}]
         lappend phases [expr {($phase + $unwrap) * 180.0 / $pi}]
     }
+    return [list $magnitudes $phases]
+}
+
+# Phase margin and crossover of the loop gain
+proc ::measure::loop_margin {freqs v_out v_in i_forward} {
+    lassign [loop_gain $freqs $v_out $v_in $i_forward] magnitudes phases
+    set count [llength $freqs]
     if {[lindex $magnitudes 0] <= 1.0} {
         error "measure: the loop gain is below 1 at the lowest frequency"
     }

@@ -26,51 +26,18 @@ proc required_env {name} {
     return $env($name)
 }
 
-proc run_ngspice {dir} {
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
-    set channel [open [file join $dir run.log] r]
-    set log [read $channel]
-    close $channel
-    if {$failed} {
-        error "ngspice failed in $dir: [lindex [split [string trim $log] \n] end]"
-    }
-    foreach pattern {{(?i)^\s*error\M} {simulation\(s\) aborted} {Timestep too small} {doAnalyses:}} {
-        if {[regexp -line -- $pattern $log line]} {
-            error "ngspice reported an error in $dir: [string trim $line]"
-        }
-    }
-    return $log
-}
-
-proc write_spiceinit {dir} {
-    global env
-    set osdi [file join [required_env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ng_nomodcheck"
-    puts $channel "set norefvalue"
-    puts $channel "set numdgt=10"
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        puts $channel "osdi '[file join $osdi $model.osdi]'"
-    }
-    close $channel
-}
-
 proc block {name deck expected {post {}}} {
     global root run_dir cells header netlist env
     set dir [file join $run_dir $name]
     file mkdir $dir
-    write_spiceinit $dir
+    params::write_spiceinit $dir [required_env PDK_ROOT]
     set channel [open [file join $dir run.sp] w]
     puts $channel [params::deck_text $deck $root $cells $header $netlist]
     close $channel
 
     puts "model_bench: simulating $name from $deck"
     flush stdout
-    set log [run_ngspice $dir]
+    set log [params::run_ngspice $dir]
     set found [params::figures $log]
     if {[llength $post] > 0} {
         set env(SIGNOFF_DIR) $dir
@@ -142,6 +109,16 @@ proc block_parameters {} {
     dict set parameters vexc [required_env SIGNOFF_VDD]
     dict set parameters int_swing_v [expr {[required_env SIGNOFF_VDD] / 2.0 - 0.3}]
     return $parameters
+}
+
+# Model plusargs of this corner, for the long records
+proc write_parameters {path parameters} {
+    set channel [open $path w]
+    puts $channel "# model plusargs from the block benches at corner [required_env SIGNOFF_CORNER]"
+    dict for {name value} $parameters {
+        puts $channel "$name $value"
+    }
+    close $channel
 }
 
 # Field plateaus into a PWL file, 1 us steps between them; returns the plateau ends
@@ -238,6 +215,7 @@ if {[catch {
     }
 
     set parameters [block_parameters]
+    write_parameters [file join $run_dir parameters.txt] $parameters
 
     if {$task eq "sfdr"} {
         set slope [model_sensitivity steps $parameters {-2 -1 0 1 2} [lrepeat 5 200e-6]]

@@ -137,4 +137,36 @@ test plateau-short {a window that the record does not hold fails} -body {
     params::plateau_outputs {10e-6 20e-6} {0 0} {20e-6} 4 10e-6
 } -returnCodes error -match glob -result {plateau_outputs: 2 periods*}
 
+# simulator runs
+puts "ngspice runs"
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] demflux_params_[pid]]
+
+proc deck_run {name text} {
+    global work env
+    set dir [file join $work $name]
+    file mkdir $dir
+    params::write_spiceinit $dir $env(PDK_ROOT)
+    set channel [open [file join $dir run.sp] w]
+    puts $channel $text
+    close $channel
+    params::figures [params::run_ngspice $dir]
+}
+
+test ngspice-good {a divider prints its figure} -body {
+    deck_run good "divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet half = v(b)\necho \"half = \$&half\"\n.endc\n.end"
+} -result {half 1}
+
+test ngspice-error {an error line fails the run} -body {
+    deck_run printed "divider\nV1 a 0 2\nR1 a 0 1k\n.control\nop\necho \"Error: made up\"\n.endc\n.end"
+} -returnCodes error -match glob -result {ngspice reported an error*Error: made up*}
+
+test ngspice-bad-vector {a missing vector fails the run} -body {
+    deck_run vector "divider\nV1 a 0 2\nR1 a 0 1k\n.control\nop\nlet x = v(nonexistent)\necho \"x = \$&x\"\n.endc\n.end"
+} -returnCodes error -match glob -result {ngspice*}
+
+test spiceinit-nokit {a kit folder without ihp-sg13g2 fails} -body {
+    params::write_spiceinit $work /nokit
+} -returnCodes error -match glob -result {write_spiceinit: no ihp-sg13g2*}
+
+file delete -force $work
 cleanupTests

@@ -1,0 +1,296 @@
+# Long records on the model
+
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts block_params.tcl]
+source [file join $root scripts model.tcl]
+source [file join $root scripts spectrum.tcl]
+
+set chop_period 10e-6
+set target_slope 0.25
+set full_scale 0.5
+set corners {tt ss_cold ff_hot}
+
+proc usage {} {
+    puts stderr "usage: records.tcl SIM_DIR BUILD_DIR DOC_DIR \[RECORD ...\]"
+    puts stderr "  SIM_DIR    spec folder of 'signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot'"
+    puts stderr "  RECORD     linearity, spectrum or response (default: all three)"
+    exit 2
+}
+
+# Plusargs that the model bench wrote for one corner
+proc corner_parameters {sim corner} {
+    set path [file join $sim model $corner parameters.txt]
+    if {![file readable $path]} {
+        error "no block parameters for $corner in $path"
+    }
+    set channel [open $path r]
+    set parameters [dict create]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            error "$path: garbled line '$line'"
+        }
+        dict set parameters {*}$line
+    }
+    close $channel
+    return $parameters
+}
+
+# Run description for the head of each record
+proc provenance {sim} {
+    global root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        set commit "unknown (no git)"
+    } elseif {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return [list \
+        "Made by \`make records\` (scripts/records.tcl) on commit $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC." \
+        "Block parameters from \`signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot\`, read from $sim."]
+}
+
+# Full linearity over +-2 G in 0.1 G steps
+proc record_linearity {parameters dir} {
+    global chop_period target_slope full_scale
+    set fields {}
+    for {set k -20} {$k <= 20} {incr k} {
+        lappend fields [expr {$k / 10.0}]
+    }
+    set holds [lreplace [lrepeat [llength $fields] 100e-6] 0 0 300e-6]
+    set stim [file join $dir linearity.pwl]
+    set channel [open $stim w]
+    puts $channel "# time_s field_g"
+    set t 0.0
+    set ends {}
+    foreach field $fields hold $holds {
+        puts $channel [format "%.9g %.9g" [expr {$t > 0 ? $t + 1e-6 : 0.0}] $field]
+        set t [expr {$t + $hold}]
+        puts $channel [format "%.9g %.9g" $t $field]
+        lappend ends $t
+    }
+    close $channel
+
+    set out [file join $dir linearity.record]
+    dict set parameters stim $stim
+    dict set parameters stop_s [lindex $ends end]
+    model::run $::vvp $parameters $out
+    set record [model::read_record $out]
+    set outputs [params::plateau_outputs [dict get $record t] [dict get $record vout] $ends 4 $chop_period]
+    lassign [measure::line_fit $fields $outputs] slope intercept
+    set worst 0.0
+    set worst_field 0.0
+    set table [file join $dir [file tail $dir].linearity.txt]
+    set channel [open $table w]
+    puts $channel "field vout deviation_pctfs"
+    foreach field $fields output $outputs {
+        set deviation [expr {100.0 * ($output - $slope * $field - $intercept) / $full_scale}]
+        puts $channel [format "%.3f %.9g %.6g" $field $output $deviation]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+            set worst_field $field
+        }
+    }
+    close $channel
+    return [dict create sens_err_pct [expr {100.0 * ($slope / $target_slope - 1.0)}] \
+        nonlin_pctfs [measure::nonlinearity $fields $outputs $full_scale] \
+        worst_field_g $worst_field offset_mv [expr {1e3 * $intercept}] table $table]
+}
+
+# Long spectrum of the 1 G, 1 kHz tone
+proc record_spectrum {parameters dir} {
+    global chop_period
+    set samples 32768
+    set settle 1e-3
+    set out [file join $dir spectrum.record]
+    dict set parameters tone_amp_g 1.0
+    dict set parameters tone_hz 1e3
+    dict set parameters stop_s [expr {$settle + $samples * $chop_period}]
+    model::run $::vvp $parameters $out
+    set record [model::read_record $out]
+    set outputs [lrange [dict get $record vout] end-[expr {$samples - 1}] end]
+    set table [file join $dir [file tail $dir].spectrum.txt]
+    set channel [open $table w]
+    puts $channel "vout"
+    foreach value $outputs {
+        puts $channel $value
+    }
+    close $channel
+    set result [spectrum::sfdr $outputs [expr {1.0 / $chop_period}] 1e3 100.0 20e3]
+
+    # harmonic levels from the bins, each the peak within two bins of n kHz
+    set bins [dict get $result bins]
+    set harmonics {}
+    foreach n {2 3 4 5} {
+        set centre [expr {round($n * 1e3 * $samples * $chop_period)}]
+        set level -Inf
+        for {set k [expr {$centre - 2}]} {$k <= $centre + 2} {incr k} {
+            set level [expr {max($level, [lindex $bins $k])}]
+        }
+        lappend harmonics $n $level
+    }
+    return [dict create sfdr_db [dict get $result sfdr_db] spur_hz [dict get $result spur_hz] \
+        harmonics $harmonics samples $samples table $table]
+}
+
+# Field-to-output response from 100 Hz to 99 kHz
+# Each point is one tone of 0.1 G, read by a single-bin DFT over whole tone cycles of the
+# field and of the output, both averaged over the same 0.5 us slots, so the averaging cancels.
+# The last point is 99 kHz because a tone on the 100 kHz clock lands on its own chopping products.
+proc record_response {parameters dir} {
+    global chop_period target_slope
+    set division 20
+    set slot [expr {$chop_period / $division}]
+    set points {}
+    foreach f {100 200 500 1e3 2e3 5e3 10e3 20e3 30e3 50e3 70e3 99e3} {
+        set cycles [expr {max(10, int(ceil(2e-3 * $f)))}]
+        set window [expr {$cycles / $f}]
+        set settle 0.5e-3
+        set out [file join $dir response.record]
+        set run $parameters
+        dict set run tone_amp_g 0.1
+        dict set run tone_hz $f
+        dict set run record_div $division
+        dict set run stop_s [expr {$settle + $window}]
+        model::run $::vvp $run $out
+        set record [model::read_record $out]
+        set t_start [expr {$settle + 1e-12}]
+        set sums {0.0 0.0 0.0 0.0}
+        set omega [expr {2.0 * acos(-1.0) * $f}]
+        foreach t [dict get $record t] field [dict get $record field] vout [dict get $record vout] {
+            if {$t <= $t_start} {
+                continue
+            }
+            set centre [expr {$t - 0.5 * $slot}]
+            set c [expr {cos($omega * $centre)}]
+            set s [expr {sin($omega * $centre)}]
+            lset sums 0 [expr {[lindex $sums 0] + $field * $c}]
+            lset sums 1 [expr {[lindex $sums 1] + $field * $s}]
+            lset sums 2 [expr {[lindex $sums 2] + $vout * $c}]
+            lset sums 3 [expr {[lindex $sums 3] + $vout * $s}]
+        }
+        lassign $sums fc fs vc vs
+        # output over field; a lagging output reads a negative phase
+        set denominator [expr {$fc * $fc + $fs * $fs}]
+        if {$denominator <= 0} {
+            error "response: no field tone at $f Hz"
+        }
+        set re [expr {($vc * $fc + $vs * $fs) / $denominator / $target_slope}]
+        set im [expr {($vc * $fs - $vs * $fc) / $denominator / $target_slope}]
+        set gain_db [expr {20.0 * log10(hypot($re, $im))}]
+        set phase_deg [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+        puts [format "  %8.0f Hz: %+7.3f dB, %+7.2f deg" $f $gain_db $phase_deg]
+        lappend points [list $f $gain_db $phase_deg]
+    }
+    file delete [file join $dir response.record]
+    set table [file join $dir [file tail $dir].response.txt]
+    set channel [open $table w]
+    puts $channel "frequency gain_db phase_deg"
+    foreach point $points {
+        puts $channel [join $point " "]
+    }
+    close $channel
+
+    # -3 dB point from the table
+    set f3db ""
+    set previous {}
+    foreach point $points {
+        lassign $point f gain
+        if {$gain <= -3.0 && $previous ne ""} {
+            lassign $previous f0 g0
+            set f3db [expr {exp(log($f0) + (-3.0 - $g0) / ($gain - $g0) * (log($f) - log($f0)))}]
+            break
+        }
+        set previous $point
+    }
+    return [dict create points $points f3db_hz $f3db table $table]
+}
+
+# One reStructuredText record with a table per corner
+proc write_record {doc name title lines} {
+    set path [file join $doc $name.rst]
+    set channel [open $path w]
+    puts $channel $title
+    puts $channel [string repeat = [string length $title]]
+    puts $channel ""
+    puts $channel [join $lines \n]
+    close $channel
+    puts "records: wrote $path"
+}
+
+if {[llength $argv] < 3} {
+    usage
+}
+lassign $argv sim build doc
+set wanted [lrange $argv 3 end]
+if {$wanted eq ""} {
+    set wanted {linearity spectrum response}
+}
+foreach name $wanted {
+    if {$name ni {linearity spectrum response}} {
+        usage
+    }
+}
+set vvp [file join $root build model demflux.vvp]
+file mkdir $build $doc
+set head [provenance $sim]
+set failures 0
+
+foreach name $wanted {
+    set lines [concat $head [list ""]]
+    foreach corner $corners {
+        set dir [file join $build $corner]
+        file mkdir $dir
+        puts "records: $name at $corner"
+        flush stdout
+        if {[catch {
+            set parameters [corner_parameters $sim $corner]
+            set result [record_$name $parameters $dir]
+        } message]} {
+            incr failures
+            lappend lines "$corner: failed, $message" ""
+            puts "records: $name at $corner failed: $message"
+            continue
+        }
+        switch $name {
+            linearity {
+                lappend lines [format "%s: sensitivity error %.5f %%, nonlinearity %.5f %%FS (worst at %+.1f G), output offset %.4f mV; 41 plateaus, table in %s." \
+                    $corner [dict get $result sens_err_pct] [dict get $result nonlin_pctfs] \
+                    [dict get $result worst_field_g] [dict get $result offset_mv] \
+                    [file tail [dict get $result table]]] ""
+            }
+            spectrum {
+                set levels {}
+                foreach {n level} [dict get $result harmonics] {
+                    lappend levels [format "HD%d %.1f dBc" $n $level]
+                }
+                lappend lines [format "%s: SFDR %.1f dB from 100 Hz to 20 kHz, largest spur at %.0f Hz; %s; %d periods after 1 ms." \
+                    $corner [dict get $result sfdr_db] [dict get $result spur_hz] [join $levels ", "] \
+                    [dict get $result samples]] ""
+            }
+            response {
+                set f3db [dict get $result f3db_hz]
+                set text [expr {$f3db eq "" ? "no -3 dB point below 99 kHz" : [format "-3 dB at %.1f kHz" [expr {$f3db / 1e3}]]}]
+                lappend lines "$corner: $text." "" "  ========== ========= ========="  "  frequency  gain (dB) phase (deg)" "  ========== ========= ========="
+                foreach point [dict get $result points] {
+                    lassign $point f gain phase
+                    lappend lines [format "  %10.0f %9.3f %9.2f" $f $gain $phase]
+                }
+                lappend lines "  ========== ========= =========" ""
+            }
+        }
+    }
+    switch $name {
+        linearity { set title "Model linearity over +-2 G" }
+        spectrum { set title "Model spectrum of a 1 G, 1 kHz field" }
+        response { set title "Model field-to-output response" }
+    }
+    write_record $doc $name $title $lines
+}
+exit [expr {$failures > 0}]
