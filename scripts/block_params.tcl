@@ -198,7 +198,7 @@ proc ::params::plateau_outputs {times outputs plateau_ends window_periods period
 }
 
 # Simulator set-up in a run folder: one thread and the kit's compiled devices
-proc ::params::write_spiceinit {dir pdk_root} {
+proc ::params::write_spiceinit {dir pdk_root {extra {}}} {
     set osdi [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
     if {![file isdirectory $osdi]} {
         error "write_spiceinit: no ihp-sg13g2 OSDI folder under $pdk_root"
@@ -210,6 +210,13 @@ proc ::params::write_spiceinit {dir pdk_root} {
     puts $channel "set numdgt=10"
     foreach model {mosvar psp103 psp103_nqs r3_cmc} {
         puts $channel "osdi '[file join $osdi $model.osdi]'"
+    }
+    foreach path $extra {
+        if {![file readable $path]} {
+            close $channel
+            error "write_spiceinit: no compiled model $path"
+        }
+        puts $channel "osdi '$path'"
     }
     close $channel
 }

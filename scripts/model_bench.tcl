@@ -30,7 +30,7 @@ proc block {name deck expected {post {}}} {
     global root run_dir cells header netlist env
     set dir [file join $run_dir $name]
     file mkdir $dir
-    params::write_spiceinit $dir [required_env PDK_ROOT]
+    params::write_spiceinit $dir [required_env PDK_ROOT] [list [file join $root build osdi amr_bridge.osdi]]
     set channel [open [file join $dir run.sp] w]
     puts $channel [params::deck_text $deck $root $cells $header $netlist]
     close $channel

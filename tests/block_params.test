@@ -168,5 +168,9 @@ test spiceinit-nokit {a kit folder without ihp-sg13g2 fails} -body {
     params::write_spiceinit $work /nokit
 } -returnCodes error -match glob -result {write_spiceinit: no ihp-sg13g2*}
 
+test spiceinit-no-model {a missing compiled model fails} -body {
+    params::write_spiceinit $work $env(PDK_ROOT) [list [file join $work absent.osdi]]
+} -returnCodes error -match glob -result {write_spiceinit: no compiled model *}
+
 file delete -force $work
 cleanupTests
