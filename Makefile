@@ -7,7 +7,7 @@ DRAWN := chopper bridge_amp
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all osdi layout extract pictures kit typical test signoff crossings check clean
+.PHONY: all osdi model layout extract pictures kit typical test signoff crossings check clean
 
 all: osdi layout
 
@@ -17,6 +17,15 @@ osdi: $(OSDI)
 $(OSDI): models/amr_bridge.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Behavioural model of the whole channel
+MODEL := build/model/demflux.vvp
+
+model: $(MODEL)
+
+$(MODEL): $(wildcard model/*.sv model/*.svh)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -I model -s demflux_tb -o $@ $(filter %.sv,$^)
 
 # Drawn core
 layout: $(GDS)

@@ -1,0 +1,34 @@
+// Strap and sense resistor
+
+module strap (
+    input  logic tick,
+    input  real  in_v,       // driver output
+    output real  i_a,        // at the start of the step
+    output real  sense_v     // across Rsense
+);
+    `include "plusarg.svh"
+
+    real strap_r, strap_l, rsense, dt_s;
+    real decay, charge;
+
+    initial begin
+        strap_r = plusarg("strap_r", 10.0);
+        strap_l = plusarg("strap_l", 20e-9);
+        rsense = plusarg("rsense", 250.0);
+        dt_s = plusarg("dt_s", 25e-9);
+        if (strap_r + rsense <= 0.0 || strap_l < 0.0 || dt_s <= 0.0)
+            $fatal(1, "%m: strap_r + rsense and dt_s must be positive, strap_l not negative");
+
+        // L/R is some 300 times shorter than a step at tt. The exponential stays exact there
+        // and leaves the resistive current, where a forward step would blow up.
+        decay = strap_l > 0.0 ? $exp(-dt_s * (strap_r + rsense) / strap_l) : 0.0;
+        charge = (1.0 - decay) / (strap_r + rsense);
+        i_a = 0.0;
+    end
+
+    // L dI/dt = V - (strap_r + rsense) I
+    always @(posedge tick)
+        i_a <= i_a * decay + in_v * charge;
+
+    assign sense_v = rsense * i_a;
+endmodule
