@@ -28,6 +28,10 @@ module amr_bridge (
         dr = r0 * mr_ratio * (1.0 + mr_tc * (temp_c - 27.0));
         v_full = vexc * dr / (2.0 * r0 - dr);
         v_offset = offset_v + offset_ratio * vexc;
+
+        // Start from the output at zero field and zero strap current, which both hold at time
+        // zero; the block below wakes only when one of them moves
+        v_out = v_offset;
     end
 
     // angle from the field seen by the strips

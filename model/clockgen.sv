@@ -24,6 +24,7 @@ module clockgen (
         high = duty * period;
         if (gap_s >= high || gap_s >= period - high)
             $fatal(1, "%m: gap_s leaves no phase");
+        set_phases(0.0);
     end
 
     // Time spent in [start, stop) of every clock period, from 0 to t

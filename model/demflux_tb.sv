@@ -125,9 +125,31 @@ module demflux_tb;
     endtask
 
     // Step the channel
-    real step, step_count, t_next, cut_at;
+    real step, t_next, half_step, field_base;
     real tone_sin, tone_cos, turn_sin, turn_cos, turned_sin;
-    real report_every, report_at;
+    real report_every, report_at, cut_at, event_at;
+    integer step_count;
+
+    // Steps that reach a period end, a report or a stimulus breakpoint take this slower path
+    task automatic handle_events();
+        if (t_next < cut_at) begin
+            field_sum += h_ext_g;
+            vout_sum += vout_v;
+        end else begin
+            split_step(t_next - dt_s, t_next);
+            cut_at = period_end - 1e-6 * dt_s;
+        end
+        if (t_next >= report_at) begin
+            $display("demflux_tb: t = %g s, %0d periods, vout %.6f V", t_next, period_count, vout_v);
+            report_at += report_every;
+        end
+        if (t_next + half_step >= segment_end)
+            next_segment(t_next + half_step);
+        field_base = segment_g0 + segment_slope * (t_next + half_step - segment_t0);
+        event_at = cut_at < report_at ? cut_at : report_at;
+        if (segment_end - half_step < event_at)
+            event_at = segment_end - half_step;
+    endtask
 
     initial begin
         #1;
@@ -141,52 +163,56 @@ module demflux_tb;
         field_sum = 0.0;
         vout_sum = 0.0;
         peak = 0.0;
-        step_count = $floor(stop_s / dt_s + 1e-6);
+        half_step = 0.5 * dt_s;
+        step_count = $rtoi(stop_s / dt_s + 1e-6);
         report_every = stop_s / 10.0;
         report_at = report_every * (1.0 - 1e-9);
         cut_at = period_end - 1e-6 * dt_s;
-        $display("demflux_tb: %0.0f steps of %g s to %g s", step_count, dt_s, stop_s);
+        $display("demflux_tb: %0d steps of %g s to %g s", step_count, dt_s, stop_s);
 
-        // Set the first step; the mid-step field serves the whole step
-        if (segment_end <= 0.5 * dt_s)
-            next_segment(0.5 * dt_s);
         // Turn the tone's phasor by one step each step, because $sin costs a VPI call
-        tone_sin = $sin(omega * 0.5 * dt_s);
-        tone_cos = $cos(omega * 0.5 * dt_s);
+        tone_sin = $sin(omega * half_step);
+        tone_cos = $cos(omega * half_step);
         turn_sin = $sin(omega * dt_s);
         turn_cos = $cos(omega * dt_s);
-        h_ext_g = segment_g0 + segment_slope * (0.5 * dt_s - segment_t0) + tone_amp_g * tone_sin;
+
+        // Set the first step; the mid-step field serves the whole step
+        if (segment_end <= half_step)
+            next_segment(half_step);
+        field_base = segment_g0 + segment_slope * (half_step - segment_t0);
+        event_at = cut_at < report_at ? cut_at : report_at;
+        if (segment_end - half_step < event_at)
+            event_at = segment_end - half_step;
+        h_ext_g = field_base + tone_amp_g * tone_sin;
         t_s = 0.0;
+        step = 0.0;
 
         // Let the step settle, record it, then advance the states and the inputs together
-        for (step = 1.0; step <= step_count; step += 1.0) begin
+        repeat (step_count) begin
             #1 tick = 0;
+            step += 1.0;
             t_next = step * dt_s;
             if (int_v > peak)
                 peak = int_v;
             else if (-int_v > peak)
                 peak = -int_v;
-            if (t_next < cut_at) begin
+            if (t_next < event_at) begin
                 field_sum += h_ext_g;
                 vout_sum += vout_v;
+                if (segment_slope != 0.0)
+                    field_base = segment_g0 + segment_slope * (t_next + half_step - segment_t0);
             end else begin
-                split_step(t_next - dt_s, t_next);
-                cut_at = period_end - 1e-6 * dt_s;
+                handle_events();
             end
 
-            if (t_next >= report_at) begin
-                $display("demflux_tb: t = %g s, %0d periods, vout %.6f V", t_next, period_count, vout_v);
-                report_at += report_every;
-            end
-
-            if (t_next >= segment_end - 0.5 * dt_s)
-                next_segment(t_next + 0.5 * dt_s);
             if (tone_amp_g != 0.0) begin
                 turned_sin = tone_sin * turn_cos + tone_cos * turn_sin;
                 tone_cos = tone_cos * turn_cos - tone_sin * turn_sin;
                 tone_sin = turned_sin;
+                h_ext_g <= field_base + tone_amp_g * tone_sin;
+            end else begin
+                h_ext_g <= field_base;
             end
-            h_ext_g <= segment_g0 + segment_slope * (t_next + 0.5 * dt_s - segment_t0) + tone_amp_g * tone_sin;
             t_s <= t_next;
             tick = 1;
         end

@@ -277,6 +277,41 @@ test polarity-compressive-driver {drv_c3 -0.5 moves the DC slope by under 1e-3} 
     near $compressed $linear 1e-3
 } -result 1
 
+# Offsets, each alone at zero field
+proc offset_output {name params} {
+    set record [run_case $name [dict merge {stop_s 200e-6} $params]]
+    set vout [window_mean $record vout 150e-6 200e-6]
+    puts "$name: vout [format %.4e $vout] V"
+    return $vout
+}
+
+test offset-bridge {the strap field cancels the bridge offset} -body {
+    set vout [offset_output offset_bridge {bridge_offset_v 1e-3}]
+    set expected [expr {$hand(rsense) * 1e-3 / [bridge_slope]}]
+    near $vout $expected 0.01
+} -result 1
+
+test offset-integrator {the integrator offset comes back divided by amp_gain x eta} -body {
+    set vout [offset_output offset_integrator {int_offset_v 1e-3}]
+    set expected [expr {$hand(rsense) * 1e-3 / ($hand(amp_gain) * [eta 10e-9] * [bridge_slope])}]
+    near $vout $expected 0.02
+} -result 1
+
+test offset-amplifier {the choppers remove the amplifier offset} -body {
+    set vout [offset_output offset_amplifier {amp_offset_v 1e-3}]
+    expr {abs($vout) < 1e-5}
+} -result 1
+
+# Strap L/R far below the step and near it
+test strap-time-constant {strap_l from 0 to 2 uH leaves the DC slope} -body {
+    set slopes {}
+    foreach inductance {0 20e-9 2e-6} {
+        lappend slopes [dc_slope dc_strap_$inductance [list strap_l $inductance]]
+    }
+    lassign $slopes none default large
+    list [near $none $default 1e-6] [near $large $default 1e-6]
+} -result {1 1}
+
 # 6. Failures
 test fail-no-out {a missing out plusarg exits non-zero} -body {
     exec vvp -n $vvp +stop_s=1e-5
