@@ -7,28 +7,36 @@ module bridge_amp (
 );
     `include "plusarg.svh"
 
-    real gain, pole_hz, offset_v, swing_v, dt_s;
-    real decay, charge;
+    real gain, pole_hz, dt_s;
+
+    // Values read every step sit in an array, because Icarus reads an array word directly but
+    // a plain real through VPI, at several times the cost
+    localparam int DECAY = 0, CHARGE = 1, OFFSET = 2, SWING = 3, STATE = 4;
+    real k[5];
 
     initial begin
         gain = plusarg("amp_gain", 50.0);
         pole_hz = plusarg("amp_pole_hz", 580e3);
-        offset_v = plusarg("amp_offset_v", 0.0);
-        swing_v = plusarg("amp_swing_v", 1.4);
+        k[OFFSET] = plusarg("amp_offset_v", 0.0);
+        k[SWING] = plusarg("amp_swing_v", 1.4);
         dt_s = plusarg("dt_s", 25e-9);
-        if (pole_hz <= 0.0 || swing_v <= 0.0 || dt_s <= 0.0)
+        if (pole_hz <= 0.0 || k[SWING] <= 0.0 || dt_s <= 0.0)
             $fatal(1, "%m: amp_pole_hz, amp_swing_v and dt_s must be positive");
 
         // exact first-order step for an input held over it
-        decay = $exp(-2.0 * 3.14159265358979323846 * pole_hz * dt_s);
-        charge = gain * (1.0 - decay);
+        k[DECAY] = $exp(-2.0 * 3.14159265358979323846 * pole_hz * dt_s);
+        k[CHARGE] = gain * (1.0 - k[DECAY]);
+        k[STATE] = 0.0;
         out_v = 0.0;
     end
 
     // gain and one pole, then the output swing
-    real next;
     always @(posedge tick) begin
-        next = out_v * decay + (in_v + offset_v) * charge;
-        out_v <= next > swing_v ? swing_v : (next < -swing_v ? -swing_v : next);
+        k[STATE] = k[STATE] * k[DECAY] + (in_v + k[OFFSET]) * k[CHARGE];
+        if (k[STATE] > k[SWING])
+            k[STATE] = k[SWING];
+        else if (k[STATE] < -k[SWING])
+            k[STATE] = -k[SWING];
+        out_v <= k[STATE];
     end
 endmodule

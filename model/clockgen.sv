@@ -11,7 +11,7 @@ module clockgen (
 
     real clk_hz, duty, gap_s, dt_s;
     real period, high;
-    real recompute_at = -1e300;
+    real recompute_at[1];   // an array word, which Icarus reads faster than a plain real
 
     initial begin
         clk_hz = plusarg("clk_hz", 100e3);
@@ -65,10 +65,10 @@ module clockgen (
             next_edge = t - position + high + gap_s;
         else
             next_edge = t - position + period;
-        recompute_at = next_edge - dt_s * (1.0 + 1e-9);
+        recompute_at[0] = next_edge - dt_s * (1.0 + 1e-9);
     endtask
 
     always @(t_s)
-        if (t_s >= recompute_at)
+        if (t_s >= recompute_at[0])
             set_phases(t_s);
 endmodule

@@ -10,31 +10,46 @@ module demflux_tb;
 
     demflux channel (.tick, .t_s, .h_ext_g, .vout_v, .strap_a, .int_v);
 
-    real dt_s, stop_s, clk_hz, tone_amp_g, tone_hz, omega;
+    // Values read every step sit in small arrays, because Icarus reads an array word directly
+    // but a plain real through VPI, at several times the cost
+    localparam int STEP = 0, NEXT = 1, EVENT = 2, DT = 3, HALF = 4;
+    localparam int FIELD = 0, VOUT = 1, PEAK = 2;
+    localparam int BASE = 0, SLOPE = 1, G0 = 2, T0 = 3;
+    localparam int AMPLITUDE = 0, SIN = 1, COS = 2, TURN_SIN = 3, TURN_COS = 4, TURNED = 5;
+    real timing[5];          // step count, end of the step, next event, step and half step
+    real period_sum[3];      // field and vout sums in steps, integrator peak
+    real segment[4];         // field at mid-step, and the stimulus segment in use
+    real tone[6];            // amplitude and phasor
+
+    real stop_s, clk_hz, tone_hz, omega;
     string stim_path, out_path;
     integer record;
 
     initial begin
-        dt_s = plusarg("dt_s", 25e-9);
+        timing[DT] = plusarg("dt_s", 25e-9);
+        timing[HALF] = 0.5 * timing[DT];
         clk_hz = plusarg("clk_hz", 100e3);
-        tone_amp_g = plusarg("tone_amp_g", 0.0);
+        tone[AMPLITUDE] = plusarg("tone_amp_g", 0.0);
         tone_hz = plusarg("tone_hz", 1e3);
         if (!$test$plusargs("stop_s="))
             $fatal(1, "%m: +stop_s= is required");
         stop_s = plusarg("stop_s", 0.0);
         if (!$value$plusargs("out=%s", out_path) || out_path == "")
             $fatal(1, "%m: +out= is required");
-        if (dt_s <= 0.0 || clk_hz <= 0.0 || stop_s <= 0.0)
+        if (timing[DT] <= 0.0 || clk_hz <= 0.0 || stop_s <= 0.0)
             $fatal(1, "%m: dt_s, clk_hz and stop_s must be positive");
         omega = 2.0 * 3.14159265358979323846 * tone_hz;
+        segment[SLOPE] = 0.0;
+        segment[G0] = 0.0;
+        segment[T0] = 0.0;
         if ($value$plusargs("stim=%s", stim_path))
             read_stim(stim_path);
     end
 
-    // Stimulus: breakpoints and the segment in use
+    // Stimulus breakpoints
     real stim_t[$], stim_g[$];
     integer stim_next = 0;
-    real segment_t0 = 0.0, segment_g0 = 0.0, segment_slope = 0.0, segment_end = 1e300;
+    real segment_end = 1e300;
 
     // Read 'time_s field_g' lines, sorted, with # comments
     task automatic read_stim(input string path);
@@ -63,7 +78,7 @@ module demflux_tb;
         $display("demflux_tb: %0d stimulus points from %s", stim_t.size(), path);
 
         // hold the first value up to the first point
-        segment_g0 = stim_g[0];
+        segment[G0] = stim_g[0];
         segment_end = stim_t[0];
     endtask
 
@@ -71,14 +86,14 @@ module demflux_tb;
     task automatic next_segment(input real t);
         while (stim_next + 1 < stim_t.size() && stim_t[stim_next + 1] <= t)
             stim_next++;
-        segment_t0 = stim_t[stim_next];
-        segment_g0 = stim_g[stim_next];
+        segment[T0] = stim_t[stim_next];
+        segment[G0] = stim_g[stim_next];
         if (stim_next + 1 < stim_t.size()) begin
             segment_end = stim_t[stim_next + 1];
-            segment_slope = (stim_g[stim_next + 1] - segment_g0) / (segment_end - segment_t0);
+            segment[SLOPE] = (stim_g[stim_next + 1] - segment[G0]) / (segment_end - segment[T0]);
         end else begin
             segment_end = 1e300;
-            segment_slope = 0.0;
+            segment[SLOPE] = 0.0;
         end
     endtask
 
@@ -86,70 +101,68 @@ module demflux_tb;
         return v == v && v < 1e300 && v > -1e300;
     endfunction
 
-    // Record: one line per whole CLK period from the first rise at t = 0.
-    // Sums are in steps, and a step cut by a period end counts by its parts.
-    real period_s, period_end, field_sum, vout_sum, peak;
+    // Record: one line per whole CLK period from the first rise at t = 0
+    real period_s, period_end;
     integer period_count = 0;
 
     task automatic close_period();
         real field_mean, vout_mean;
-        field_mean = field_sum * dt_s / period_s;
-        vout_mean = vout_sum * dt_s / period_s;
-        if (!finite(field_mean) || !finite(vout_mean) || !finite(peak))
+        field_mean = period_sum[FIELD] * timing[DT] / period_s;
+        vout_mean = period_sum[VOUT] * timing[DT] / period_s;
+        if (!finite(field_mean) || !finite(vout_mean) || !finite(period_sum[PEAK]))
             $fatal(1, "%m: non-finite value in the period ending at %g s", period_end);
-        $fdisplay(record, "%.10e %.10e %.10e %.10e", period_end, field_mean, vout_mean, peak);
+        $fdisplay(record, "%.10e %.10e %.10e %.10e", period_end, field_mean, vout_mean, period_sum[PEAK]);
         period_count++;
         period_end = (period_count + 1) * period_s;
-        field_sum = 0.0;
-        vout_sum = 0.0;
-        peak = 0.0;
+        period_sum[FIELD] = 0.0;
+        period_sum[VOUT] = 0.0;
+        period_sum[PEAK] = 0.0;
     endtask
 
-    // Split a step that reaches the end of the period
+    // Split a step that reaches the end of the period; each part counts by its length
     task automatic split_step(input real t_start, input real t_stop);
         real part;
         forever begin
-            part = ((t_stop < period_end ? t_stop : period_end) - t_start) / dt_s;
+            part = ((t_stop < period_end ? t_stop : period_end) - t_start) / timing[DT];
             if (part > 0.0) begin
-                field_sum += part * h_ext_g;
-                vout_sum += part * vout_v;
+                period_sum[FIELD] += part * h_ext_g;
+                period_sum[VOUT] += part * vout_v;
             end
-            if (t_stop < period_end - 1e-6 * dt_s)
+            if (t_stop < period_end - 1e-6 * timing[DT])
                 break;
             t_start = period_end;
             close_period();
-            if (t_stop <= t_start + 1e-6 * dt_s)
+            if (t_stop <= t_start + 1e-6 * timing[DT])
                 break;
-            peak = int_v < 0.0 ? -int_v : int_v;
+            period_sum[PEAK] = int_v < 0.0 ? -int_v : int_v;
         end
+    endtask
+
+    // Steps that reach a period end, a report or a stimulus breakpoint take this slower path
+    real report_every, report_at, cut_at;
+
+    task automatic handle_events();
+        if (timing[NEXT] < cut_at) begin
+            period_sum[FIELD] += h_ext_g;
+            period_sum[VOUT] += vout_v;
+        end else begin
+            split_step(timing[NEXT] - timing[DT], timing[NEXT]);
+            cut_at = period_end - 1e-6 * timing[DT];
+        end
+        if (timing[NEXT] >= report_at) begin
+            $display("demflux_tb: t = %g s, %0d periods, vout %.6f V", timing[NEXT], period_count, vout_v);
+            report_at += report_every;
+        end
+        if (timing[NEXT] + timing[HALF] >= segment_end)
+            next_segment(timing[NEXT] + timing[HALF]);
+        segment[BASE] = segment[G0] + segment[SLOPE] * (timing[NEXT] + timing[HALF] - segment[T0]);
+        timing[EVENT] = cut_at < report_at ? cut_at : report_at;
+        if (segment_end - timing[HALF] < timing[EVENT])
+            timing[EVENT] = segment_end - timing[HALF];
     endtask
 
     // Step the channel
-    real step, t_next, half_step, field_base;
-    real tone_sin, tone_cos, turn_sin, turn_cos, turned_sin;
-    real report_every, report_at, cut_at, event_at;
     integer step_count;
-
-    // Steps that reach a period end, a report or a stimulus breakpoint take this slower path
-    task automatic handle_events();
-        if (t_next < cut_at) begin
-            field_sum += h_ext_g;
-            vout_sum += vout_v;
-        end else begin
-            split_step(t_next - dt_s, t_next);
-            cut_at = period_end - 1e-6 * dt_s;
-        end
-        if (t_next >= report_at) begin
-            $display("demflux_tb: t = %g s, %0d periods, vout %.6f V", t_next, period_count, vout_v);
-            report_at += report_every;
-        end
-        if (t_next + half_step >= segment_end)
-            next_segment(t_next + half_step);
-        field_base = segment_g0 + segment_slope * (t_next + half_step - segment_t0);
-        event_at = cut_at < report_at ? cut_at : report_at;
-        if (segment_end - half_step < event_at)
-            event_at = segment_end - half_step;
-    endtask
 
     initial begin
         #1;
@@ -160,60 +173,59 @@ module demflux_tb;
 
         period_s = 1.0 / clk_hz;
         period_end = period_s;
-        field_sum = 0.0;
-        vout_sum = 0.0;
-        peak = 0.0;
-        half_step = 0.5 * dt_s;
-        step_count = $rtoi(stop_s / dt_s + 1e-6);
+        period_sum[FIELD] = 0.0;
+        period_sum[VOUT] = 0.0;
+        period_sum[PEAK] = 0.0;
+        step_count = $rtoi(stop_s / timing[DT] + 1e-6);
         report_every = stop_s / 10.0;
         report_at = report_every * (1.0 - 1e-9);
-        cut_at = period_end - 1e-6 * dt_s;
-        $display("demflux_tb: %0d steps of %g s to %g s", step_count, dt_s, stop_s);
+        cut_at = period_end - 1e-6 * timing[DT];
+        $display("demflux_tb: %0d steps of %g s to %g s", step_count, timing[DT], stop_s);
 
         // Turn the tone's phasor by one step each step, because $sin costs a VPI call
-        tone_sin = $sin(omega * half_step);
-        tone_cos = $cos(omega * half_step);
-        turn_sin = $sin(omega * dt_s);
-        turn_cos = $cos(omega * dt_s);
+        tone[SIN] = $sin(omega * timing[HALF]);
+        tone[COS] = $cos(omega * timing[HALF]);
+        tone[TURN_SIN] = $sin(omega * timing[DT]);
+        tone[TURN_COS] = $cos(omega * timing[DT]);
 
         // Set the first step; the mid-step field serves the whole step
-        if (segment_end <= half_step)
-            next_segment(half_step);
-        field_base = segment_g0 + segment_slope * (half_step - segment_t0);
-        event_at = cut_at < report_at ? cut_at : report_at;
-        if (segment_end - half_step < event_at)
-            event_at = segment_end - half_step;
-        h_ext_g = field_base + tone_amp_g * tone_sin;
+        if (segment_end <= timing[HALF])
+            next_segment(timing[HALF]);
+        segment[BASE] = segment[G0] + segment[SLOPE] * (timing[HALF] - segment[T0]);
+        timing[EVENT] = cut_at < report_at ? cut_at : report_at;
+        if (segment_end - timing[HALF] < timing[EVENT])
+            timing[EVENT] = segment_end - timing[HALF];
+        h_ext_g = segment[BASE] + tone[AMPLITUDE] * tone[SIN];
         t_s = 0.0;
-        step = 0.0;
+        timing[STEP] = 0.0;
 
         // Let the step settle, record it, then advance the states and the inputs together
         repeat (step_count) begin
             #1 tick = 0;
-            step += 1.0;
-            t_next = step * dt_s;
-            if (int_v > peak)
-                peak = int_v;
-            else if (-int_v > peak)
-                peak = -int_v;
-            if (t_next < event_at) begin
-                field_sum += h_ext_g;
-                vout_sum += vout_v;
-                if (segment_slope != 0.0)
-                    field_base = segment_g0 + segment_slope * (t_next + half_step - segment_t0);
+            timing[STEP] += 1.0;
+            timing[NEXT] = timing[STEP] * timing[DT];
+            if (int_v > period_sum[PEAK])
+                period_sum[PEAK] = int_v;
+            else if (-int_v > period_sum[PEAK])
+                period_sum[PEAK] = -int_v;
+            if (timing[NEXT] < timing[EVENT]) begin
+                period_sum[FIELD] += h_ext_g;
+                period_sum[VOUT] += vout_v;
+                if (segment[SLOPE] != 0.0)
+                    segment[BASE] = segment[G0] + segment[SLOPE] * (timing[NEXT] + timing[HALF] - segment[T0]);
             end else begin
                 handle_events();
             end
 
-            if (tone_amp_g != 0.0) begin
-                turned_sin = tone_sin * turn_cos + tone_cos * turn_sin;
-                tone_cos = tone_cos * turn_cos - tone_sin * turn_sin;
-                tone_sin = turned_sin;
-                h_ext_g <= field_base + tone_amp_g * tone_sin;
+            if (tone[AMPLITUDE] != 0.0) begin
+                tone[TURNED] = tone[SIN] * tone[TURN_COS] + tone[COS] * tone[TURN_SIN];
+                tone[COS] = tone[COS] * tone[TURN_COS] - tone[SIN] * tone[TURN_SIN];
+                tone[SIN] = tone[TURNED];
+                h_ext_g <= segment[BASE] + tone[AMPLITUDE] * tone[SIN];
             end else begin
-                h_ext_g <= field_base;
+                h_ext_g <= segment[BASE];
             end
-            t_s <= t_next;
+            t_s <= timing[NEXT];
             tick = 1;
         end
 

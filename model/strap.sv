@@ -9,7 +9,11 @@ module strap (
     `include "plusarg.svh"
 
     real strap_r, strap_l, rsense, dt_s;
-    real decay, charge;
+
+    // Values read every step sit in an array, because Icarus reads an array word directly but
+    // a plain real through VPI, at several times the cost
+    localparam int DECAY = 0, CHARGE = 1, STATE = 2;
+    real k[3];
 
     initial begin
         strap_r = plusarg("strap_r", 10.0);
@@ -21,14 +25,17 @@ module strap (
 
         // L/R is some 300 times shorter than a step at tt. The exponential stays exact there
         // and leaves the resistive current, where a forward step would blow up.
-        decay = strap_l > 0.0 ? $exp(-dt_s * (strap_r + rsense) / strap_l) : 0.0;
-        charge = (1.0 - decay) / (strap_r + rsense);
+        k[DECAY] = strap_l > 0.0 ? $exp(-dt_s * (strap_r + rsense) / strap_l) : 0.0;
+        k[CHARGE] = (1.0 - k[DECAY]) / (strap_r + rsense);
+        k[STATE] = 0.0;
         i_a = 0.0;
     end
 
     // L dI/dt = V - (strap_r + rsense) I
-    always @(posedge tick)
-        i_a <= i_a * decay + in_v * charge;
+    always @(posedge tick) begin
+        k[STATE] = k[STATE] * k[DECAY] + in_v * k[CHARGE];
+        i_a <= k[STATE];
+    end
 
     assign sense_v = rsense * i_a;
 endmodule

@@ -6,26 +6,29 @@ module strap_driver (
 );
     `include "plusarg.svh"
 
-    real gm, c2, c3, imax, rload;
+    // Values read every step sit in an array, because Icarus reads an array word directly but
+    // a plain real through VPI, at several times the cost
+    localparam int GM = 0, C2 = 1, C3 = 2, IMAX = 3, RLOAD = 4, X = 5, CURRENT = 6;
+    real k[7];
 
     initial begin
-        gm = plusarg("drv_gm", 6.15e-3);
-        c2 = plusarg("drv_c2", 0.0);
-        c3 = plusarg("drv_c3", 0.0);
-        imax = plusarg("drv_imax_a", 4.3e-3);
-        rload = plusarg("drv_rload", 260.0);
-        if (imax <= 0.0 || rload <= 0.0)
+        k[GM] = plusarg("drv_gm", 6.15e-3);
+        k[C2] = plusarg("drv_c2", 0.0);
+        k[C3] = plusarg("drv_c3", 0.0);
+        k[IMAX] = plusarg("drv_imax_a", 4.3e-3);
+        k[RLOAD] = plusarg("drv_rload", 260.0);
+        if (k[IMAX] <= 0.0 || k[RLOAD] <= 0.0)
             $fatal(1, "%m: drv_imax_a and drv_rload must be positive");
     end
 
     // current into the bench load, then its voltage
-    real current;
     always @(in_v) begin
-        current = gm * in_v * (1.0 + in_v * (c2 + c3 * in_v));
-        if (current > imax)
-            current = imax;
-        else if (current < -imax)
-            current = -imax;
-        out_v = rload * current;
+        k[X] = in_v;
+        k[CURRENT] = k[GM] * k[X] * (1.0 + k[X] * (k[C2] + k[C3] * k[X]));
+        if (k[CURRENT] > k[IMAX])
+            k[CURRENT] = k[IMAX];
+        else if (k[CURRENT] < -k[IMAX])
+            k[CURRENT] = -k[IMAX];
+        out_v = k[RLOAD] * k[CURRENT];
     end
 endmodule
