@@ -38,7 +38,7 @@ module amr_bridge (
         v_out = k[V_OFFSET];
     end
 
-    // angle from the field seen by the strips, then the bridge output
+    // Turn the field seen by the strips into the bridge output
     always @(h_ext_g, strap_a) begin
         k[SIN_T] = (h_ext_g - k[GAUSS_PER_AMP] * strap_a) / k[HK];
         if (k[SIN_T] > 1.0)

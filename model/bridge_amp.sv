@@ -9,8 +9,7 @@ module bridge_amp (
 
     real gain, pole_hz, dt_s;
 
-    // Values read every step sit in an array, because Icarus reads an array word directly but
-    // a plain real through VPI, at several times the cost
+    // per-step values in array words, which Icarus reads without a VPI call
     localparam int DECAY = 0, CHARGE = 1, OFFSET = 2, SWING = 3, STATE = 4;
     real k[5];
 
@@ -23,14 +22,14 @@ module bridge_amp (
         if (pole_hz <= 0.0 || k[SWING] <= 0.0 || dt_s <= 0.0)
             $fatal(1, "%m: amp_pole_hz, amp_swing_v and dt_s must be positive");
 
-        // exact first-order step for an input held over it
+        // Set the exact first-order step for an input held over it
         k[DECAY] = $exp(-2.0 * 3.14159265358979323846 * pole_hz * dt_s);
         k[CHARGE] = gain * (1.0 - k[DECAY]);
         k[STATE] = 0.0;
         out_v = 0.0;
     end
 
-    // gain and one pole, then the output swing
+    // Apply the gain and the pole, then the output swing
     always @(posedge tick) begin
         k[STATE] = k[STATE] * k[DECAY] + (in_v + k[OFFSET]) * k[CHARGE];
         if (k[STATE] > k[SWING])

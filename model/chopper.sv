@@ -11,8 +11,8 @@ module chopper #(
     output real out_v,       // mean over the step
     output real on           // share of the step in which it conducts
 );
-    // +1 in phase 1, -1 in phase 2. A held output keeps the sign of the phase before the gap,
-    // because the bridge moves far less in 10 ns than in a step.
+    // +1 in phase 1 and -1 in phase 2. A held gap repeats the phase before it with the step's
+    // own input rather than the input when the gap began, which differs by at most one step.
     assign out_v = (HOLD ? phase1 + gap1 - phase2 - gap2 : phase1 - phase2) * in_v;
     assign on = HOLD ? 1.0 : phase1 + phase2;
 endmodule

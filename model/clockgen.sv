@@ -11,7 +11,7 @@ module clockgen (
 
     real clk_hz, duty, gap_s, dt_s;
     real period, high;
-    real recompute_at[1];   // an array word, which Icarus reads faster than a plain real
+    real recompute_at[1];    // an array word, which Icarus reads without a VPI call
 
     initial begin
         clk_hz = plusarg("clk_hz", 100e3);

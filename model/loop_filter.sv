@@ -10,8 +10,7 @@ module loop_filter (
 
     real rc_s, gain, dt_s, tau, z;
 
-    // Values read every step sit in an array, because Icarus reads an array word directly but
-    // a plain real through VPI, at several times the cost
+    // per-step values in array words, which Icarus reads without a VPI call
     localparam int DECAY = 0, CHARGE = 1, OFFSET = 2, SWING = 3, STATE = 4;
     real k[5];
 

@@ -10,8 +10,7 @@ module strap (
 
     real strap_r, strap_l, rsense, dt_s;
 
-    // Values read every step sit in an array, because Icarus reads an array word directly but
-    // a plain real through VPI, at several times the cost
+    // per-step values in array words, which Icarus reads without a VPI call
     localparam int DECAY = 0, CHARGE = 1, STATE = 2;
     real k[3];
 

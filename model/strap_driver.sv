@@ -6,8 +6,7 @@ module strap_driver (
 );
     `include "plusarg.svh"
 
-    // Values read every step sit in an array, because Icarus reads an array word directly but
-    // a plain real through VPI, at several times the cost
+    // per-step values in array words, which Icarus reads without a VPI call
     localparam int GM = 0, C2 = 1, C3 = 2, IMAX = 3, RLOAD = 4, X = 5, CURRENT = 6;
     real k[7];
 
@@ -21,7 +20,7 @@ module strap_driver (
             $fatal(1, "%m: drv_imax_a and drv_rload must be positive");
     end
 
-    // current into the bench load, then its voltage
+    // Find the current into the bench load, then its voltage
     always @(in_v) begin
         k[X] = in_v;
         k[CURRENT] = k[GM] * k[X] * (1.0 + k[X] * (k[C2] + k[C3] * k[X]));
