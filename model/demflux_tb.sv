@@ -51,7 +51,7 @@ module demflux_tb;
     integer stim_next = 0;
     real segment_end = 1e300;
 
-    // Read 'time_s field_g' lines, sorted, with # comments
+    // Read 'time_s field_g' lines, sorted, with # comments on their own or after the values
     task automatic read_stim(input string path);
         integer channel, line_number, count;
         string line, word;
@@ -65,6 +65,8 @@ module demflux_tb;
             if ($sscanf(line, "%s", word) != 1 || word.substr(0, 0) == "#")
                 continue;
             count = $sscanf(line, "%f %f %s", t, g, word);
+            if (count == 3 && word.substr(0, 0) == "#")
+                count = 2;
             if (count != 2 || t != t || g != g || t > 1e300 || t < -1e300 || g > 1e300 || g < -1e300)
                 $fatal(1, "%m: %s line %0d is not 'time_s field_g'", path, line_number);
             if (stim_t.size() > 0 && t < stim_t[stim_t.size() - 1])
@@ -111,7 +113,8 @@ module demflux_tb;
         vout_mean = period_sum[VOUT] * timing[DT] / period_s;
         if (!finite(field_mean) || !finite(vout_mean) || !finite(period_sum[PEAK]))
             $fatal(1, "%m: non-finite value in the period ending at %g s", period_end);
-        $fdisplay(record, "%.10e %.10e %.10e %.10e", period_end, field_mean, vout_mean, period_sum[PEAK]);
+        if (period_end <= stop_s + 1e-6 * timing[DT])
+            $fdisplay(record, "%.10e %.10e %.10e %.10e", period_end, field_mean, vout_mean, period_sum[PEAK]);
         period_count++;
         period_end = (period_count + 1) * period_s;
         period_sum[FIELD] = 0.0;
@@ -176,7 +179,8 @@ module demflux_tb;
         period_sum[FIELD] = 0.0;
         period_sum[VOUT] = 0.0;
         period_sum[PEAK] = 0.0;
-        step_count = $rtoi(stop_s / timing[DT] + 1e-6);
+        // Cover stop_s with whole steps; no period that ends after it is written
+        step_count = $rtoi($ceil(stop_s / timing[DT] - 1e-6));
         report_every = stop_s / 10.0;
         report_at = report_every * (1.0 - 1e-9);
         cut_at = period_end - 1e-6 * timing[DT];

@@ -312,6 +312,29 @@ test strap-time-constant {strap_l from 0 to 2 uH leaves the DC slope} -body {
     list [near $none $default 1e-6] [near $large $default 1e-6]
 } -result {1 1}
 
+# Record
+test record-tone-field {the field column holds the period means of the tone} -body {
+    set record [run_case tone {stop_s 2e-3 tone_amp_g 1 tone_hz 1e3}]
+    set omega [expr {2.0 * $pi * 1e3}]
+    set worst 0.0
+    foreach t [dict get $record t] field [dict get $record field] {
+        set mean [expr {(cos($omega * ($t - 10e-6)) - cos($omega * $t)) / ($omega * 10e-6)}]
+        set worst [expr {max($worst, abs($field - $mean))}]
+    }
+    puts "record-tone-field: [llength [dict get $record t]] periods, worst error [format %.2e $worst] G"
+    list [llength [dict get $record t]] [expr {$worst < 1e-6}]
+} -result {200 1}
+
+test record-uneven-step {a step that does not divide the period keeps the means} -body {
+    set stim [write_stim uneven {0 1}]
+    set even [run_case even [list stim $stim stop_s 200e-6]]
+    set uneven [run_case uneven [list stim $stim stop_s 200e-6 dt_s 30e-9]]
+    set vout_even [window_mean $even vout 150e-6 200e-6]
+    set vout_uneven [window_mean $uneven vout 150e-6 200e-6]
+    list [llength [dict get $uneven t]] [near [window_mean $uneven field 150e-6 200e-6] 1.0 1e-9] \
+        [near $vout_uneven $vout_even 1e-5]
+} -result {20 1 1}
+
 # 6. Failures
 test fail-no-out {a missing out plusarg exits non-zero} -body {
     exec vvp -n $vvp +stop_s=1e-5
