@@ -28,5 +28,5 @@ one procedural block that wakes once a step. The clock phases are worked out
 only for the steps that hold an edge, the tone is a phasor turned by one step,
 and the values read every step sit in array words, which Icarus reads without
 VPI. A step now costs about 42,600 instructions as counted by valgrind lackey
-(85,000 before the array words),
-and the 45 ms run with a 1 G tone takes 22 to 27 s of CPU on a shared host.
+(85,000 before the array words), and the 45 ms run with a 1 G tone takes 22 to
+27 s of CPU on a shared host.
