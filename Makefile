@@ -7,9 +7,9 @@ DRAWN := chopper bridge_amp
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all osdi model layout extract pictures kit typical test signoff crossings check clean
+.PHONY: all osdi model layout extract pictures kit typical test signoff crossings records datasheet check clean
 
-all: osdi layout
+all: osdi model layout
 
 # Bridge model
 osdi: $(OSDI)
@@ -53,6 +53,7 @@ kit:
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "error: Icarus Verilog (iverilog, vvp) is not on PATH" >&2; exit 1; }
 
 # Whole circuit at the typical corner
 typical: kit osdi extract
@@ -62,18 +63,29 @@ typical: kit osdi extract
 test: kit osdi
 	tclsh tests/all.tcl
 
-# Every configuration, whole
-signoff: kit osdi extract
-	@set -e; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config; \
-	done
+# Every configuration, whole; the three run side by side and each prints its log when done
+signoff: kit osdi model extract
+	@$(MAKE) --no-print-directory -j 3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 # One-off runs at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 crossings: kit osdi extract
 	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Long records on the model at each corner, outside CI, written to doc/records
+records: kit osdi model extract
+	signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot --out build/records/sim
+	tclsh scripts/records.tcl build/records/sim/spec build/records doc/records
+
+# Datasheet figures from one-off runs at tt and the long records
+datasheet: kit osdi model extract
+	signoff sim signoff/demflux.toml loop_dc loop_ac noise_density --corner tt --out build/datasheet
+	tclsh scripts/datasheet_plots.tcl build/datasheet/spec build/records/tt doc/images
 
 check: test signoff
 

@@ -21,7 +21,7 @@ module demflux_tb;
     real segment[4];         // field at mid-step, and the stimulus segment in use
     real tone[6];            // amplitude and phasor
 
-    real stop_s, clk_hz, tone_hz, omega;
+    real stop_s, clk_hz, tone_hz, omega, record_div;
     string stim_path, out_path;
     integer record;
 
@@ -29,6 +29,9 @@ module demflux_tb;
         timing[DT] = plusarg("dt_s", 25e-9);
         timing[HALF] = 0.5 * timing[DT];
         clk_hz = plusarg("clk_hz", 100e3);
+        record_div = plusarg("record_div", 1.0);
+        if (record_div < 1.0 || record_div != $floor(record_div))
+            $fatal(1, "%m: record_div must be a whole number of one or more");
         tone[AMPLITUDE] = plusarg("tone_amp_g", 0.0);
         tone_hz = plusarg("tone_hz", 1e3);
         if (!$test$plusargs("stop_s="))
@@ -174,7 +177,8 @@ module demflux_tb;
             $fatal(1, "%m: cannot write %s", out_path);
         $fdisplay(record, "# t_end_s field_mean_g vout_mean_v int_peak_v");
 
-        period_s = 1.0 / clk_hz;
+        // record_div slots per CLK period, one line each
+        period_s = 1.0 / (clk_hz * record_div);
         period_end = period_s;
         period_sum[FIELD] = 0.0;
         period_sum[VOUT] = 0.0;

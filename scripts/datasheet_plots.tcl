@@ -39,7 +39,7 @@ proc deviations {fields outputs} {
 # Transfer and nonlinearity: model plateaus and transistor points
 proc transfer_chart {sim records out} {
     global chop_period
-    set model [measure::read_columns [need [file join $records linearity_tt.txt]]]
+    set model [measure::read_columns [need [file join $records linearity.txt]]]
     set model_fields [dict get $model field]
     set model_outputs [dict get $model vout]
 
@@ -74,7 +74,7 @@ proc transfer_chart {sim records out} {
 # Output spectrum of the model for a 1 G, 1 kHz field
 proc spectrum_chart {records out} {
     global chop_period
-    set samples [spectrum::read_column [need [file join $records spectrum_tt.txt]] vout]
+    set samples [spectrum::read_column [need [file join $records spectrum.txt]] vout]
     set count [llength $samples]
     set result [spectrum::sfdr $samples [expr {1.0 / $chop_period}] 1e3 100.0 20e3]
     set bins [dict get $result bins]

@@ -91,18 +91,24 @@ proc block_parameters {} {
     set amplitude [expr {1e-3 * [dict get $driver fund_ma] / $gm}]
     lassign [params::driver_poly $xs $currents $gm [dict get $driver hd2_db] \
         [dict get $driver hd3_db] $amplitude 0.35] c2 c3
-    # The model clamps at the sweep's ends, below the driver's true limit
-    set limit [expr {min(abs([lindex $currents 0]), abs([lindex $currents end]))}]
+    # The model clamps at the sweep's ends, VMID +- 0.7 V, below the driver's true limits
+    set source_limit [tcl::mathfunc::max {*}$currents]
+    set sink_limit [expr {-[tcl::mathfunc::min {*}$currents]}]
+    if {$source_limit <= 0 || $sink_limit <= 0} {
+        error "driver: the sweep does not cross zero current"
+    }
     dict set parameters drv_gm $gm
     dict set parameters drv_c2 $c2
     dict set parameters drv_c3 $c3
-    dict set parameters drv_imax_a $limit
+    dict set parameters drv_imax_a $source_limit
+    dict set parameters drv_isink_a $sink_limit
     figure drv_gm_ma_v [expr {1e3 * $gm}]
     figure drv_hd2_db [dict get $driver hd2_db]
     figure drv_hd3_db [dict get $driver hd3_db]
     figure drv_c2 $c2
     figure drv_c3 $c3
-    figure drv_imax_ma [expr {1e3 * $limit}]
+    figure drv_source_ma [expr {1e3 * $source_limit}]
+    figure drv_sink_ma [expr {1e3 * $sink_limit}]
 
     # bridge and supplies of the corner
     dict set parameters temp_c [required_env SIGNOFF_TEMP]

@@ -86,7 +86,7 @@ proc record_linearity {parameters dir} {
     lassign [measure::line_fit $fields $outputs] slope intercept
     set worst 0.0
     set worst_field 0.0
-    set table [file join $dir [file tail $dir].linearity.txt]
+    set table [file join $dir linearity.txt]
     set channel [open $table w]
     puts $channel "field vout deviation_pctfs"
     foreach field $fields output $outputs {
@@ -115,7 +115,7 @@ proc record_spectrum {parameters dir} {
     model::run $::vvp $parameters $out
     set record [model::read_record $out]
     set outputs [lrange [dict get $record vout] end-[expr {$samples - 1}] end]
-    set table [file join $dir [file tail $dir].spectrum.txt]
+    set table [file join $dir spectrum.txt]
     set channel [open $table w]
     puts $channel "vout"
     foreach value $outputs {
@@ -189,7 +189,7 @@ proc record_response {parameters dir} {
         lappend points [list $f $gain_db $phase_deg]
     }
     file delete [file join $dir response.record]
-    set table [file join $dir [file tail $dir].response.txt]
+    set table [file join $dir response.txt]
     set channel [open $table w]
     puts $channel "frequency gain_db phase_deg"
     foreach point $points {

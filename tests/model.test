@@ -410,5 +410,41 @@ test run-no-done {a record cut before '# done' fails} -body {
     model::check_done $path
 } -returnCodes error -match glob -result {*does not end*}
 
+# Driver limits and record slots
+test driver-sink-limit {a lower sink limit clips -1 G and leaves +1 G} -body {
+    set stim [write_stim sink {0 -1 200e-6 -1 200e-6 1 400e-6 1}]
+    set record [run_case sink [list stim $stim stop_s 400e-6 drv_isink_a 0.5e-3]]
+    set low [window_mean $record vout 150e-6 200e-6]
+    set high [window_mean $record vout 350e-6 400e-6]
+    puts "driver-sink-limit: [format %.5f $low] V at -1 G, [format %.5f $high] V at +1 G"
+    list [near $low [expr {-250.0 * 0.5e-3}] 1e-3] [near $high 0.25 1e-3]
+} -result {1 1}
+
+test driver-turning-point {a strongly bent polynomial holds at its turning current} -body {
+    # i = gm (x + 2 x^2 - 17 x^3) turns at 1 + 4 x - 51 x^2 = 0
+    set turning [expr {(4.0 - sqrt(16.0 + 204.0)) / 102.0}]
+    set limit [expr {6.15e-3 * $turning * (1.0 + 2.0 * $turning - 17.0 * $turning * $turning)}]
+    # the integrator unwinds from its clamp on the 0.39 G left over, so recovery takes 150 us
+    set stim [write_stim turning {0 -1 200e-6 -1 200e-6 0 600e-6 0}]
+    set record [run_case turning [list stim $stim stop_s 600e-6 drv_c2 2 drv_c3 -17]]
+    set low [window_mean $record vout 150e-6 200e-6]
+    set back [window_mean $record vout 550e-6 600e-6]
+    puts "driver-turning-point: [format %.5f $low] V at -1 G against [format %.5f [expr {250.0 * $limit}]] V,\
+        [format %.6f $back] V back at 0 G"
+    list [near $low [expr {250.0 * $limit}] 1e-3] [expr {abs($back) < 1e-4}]
+} -result {1 1}
+
+test record-slots {twenty slots a period average to the period mean} -body {
+    set whole [run_case slots1 {stop_s 100e-6 tone_amp_g 1}]
+    set slots [run_case slots20 {stop_s 100e-6 tone_amp_g 1 record_div 20}]
+    set last [lindex [dict get $whole vout] end]
+    set mean [window_mean $slots vout 90e-6 100e-6]
+    list [llength [dict get $slots t]] [expr {abs($mean - $last) < 1e-9}]
+} -result {200 1}
+
+test record-slots-fraction {a fractional record_div fails the run} -body {
+    model::run $vvp {stop_s 2e-5 record_div 2.5} [file join $work fraction.txt]
+} -returnCodes error -match glob -result {*}
+
 file delete -force $work
 cleanupTests
