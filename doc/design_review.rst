@@ -23,8 +23,10 @@ pending list of the sign-off until its part is built.
      - high
      - Driver HD2 and HD3 at or below -60 dBc open loop at 1 mA peak, 1 kHz, every corner,
        each harmonic budgeted against \|1 + L(n kHz)\| at the lowest crossing.
-     - Exists: the driver bench prints hd2_db and hd3_db at every corner (project rows driver_hd2,
-       driver_hd3). Later: the model's sfdr_db, fed by those figures (listed).
+     - Met: the driver bench prints hd2_db and hd3_db at every corner (project rows driver_hd2,
+       driver_hd3), and the model bench feeds the same figures to the real-number model, whose
+       sfdr_db is held by rows sfdr and sfdr_stretch at every corner. The planted fault
+       driver_output_gate (an output gate on a bias line) is caught by sfdr through the model.
    * - R2
      - The output chopper demodulates a band-limited bridge amplifier, so the forward gain is
        50 eta. A held-chopper .ac reads 11 kHz where the chopping loop crosses at 7 to 9 kHz.

@@ -5,7 +5,7 @@ package provide demflux::measure 1.0
 
 namespace eval ::measure {
     namespace export read_columns period_mean plateaus line_fit nonlinearity step_bandwidth \
-        loop_gain loop_margin crossings harmonic
+        loop_gain loop_margin crossings harmonic tone_response falls_to
 }
 
 # Read a whitespace table with one header line of names
@@ -417,4 +417,61 @@ proc ::measure::harmonic {times values frequency n count} {
     set a [expr {2.0 / $span * [integral $times $cosines $t_start $t_end]}]
     set b [expr {2.0 / $span * [integral $times $sines $t_start $t_end]}]
     return [expr {hypot($a, $b)}]
+}
+
+# Gain and phase of an output against its input at one tone, from records of slot means
+# Both records are means over the same slots, whose ends are the times, so the slot
+# averaging cancels in the ratio. The sums run over the slots that end after t_start and
+# must span whole tone cycles. A lagging output reads a negative phase.
+proc ::measure::tone_response {times inputs outputs frequency t_start slot} {
+    if {[llength $times] != [llength $inputs] || [llength $times] != [llength $outputs]} {
+        error "measure: tone records of unequal length"
+    }
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set ic 0.0; set is 0.0; set oc 0.0; set os 0.0
+    set count 0
+    foreach t $times input $inputs output $outputs {
+        if {$t <= $t_start + 1e-12} {
+            continue
+        }
+        set centre [expr {$t - 0.5 * $slot}]
+        set c [expr {cos($omega * $centre)}]
+        set s [expr {sin($omega * $centre)}]
+        set ic [expr {$ic + $input * $c}]
+        set is [expr {$is + $input * $s}]
+        set oc [expr {$oc + $output * $c}]
+        set os [expr {$os + $output * $s}]
+        incr count
+    }
+    set cycles [expr {$count * $slot * $frequency}]
+    if {$count < 4 || abs($cycles - round($cycles)) > 1e-6 * max(1.0, $cycles)} {
+        error "measure: the tone window holds $cycles cycles, a whole number of one or more is needed"
+    }
+    set power [expr {$ic * $ic + $is * $is}]
+    if {$power <= 0.0} {
+        error "measure: no input tone at $frequency Hz"
+    }
+    set re [expr {($oc * $ic + $os * $is) / $power}]
+    set im [expr {($oc * $is - $os * $ic) / $power}]
+    return [list [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]]
+}
+
+# First frequency where a gain in dB falls to a level, interpolated in log frequency
+proc ::measure::falls_to {freqs gains level} {
+    if {[llength $freqs] != [llength $gains] || [llength $freqs] < 2} {
+        error "measure: response lists of unequal or too short length"
+    }
+    if {[lindex $gains 0] <= $level} {
+        error "measure: the response starts at or below $level dB"
+    }
+    for {set k 1} {$k < [llength $freqs]} {incr k} {
+        set g1 [lindex $gains $k]
+        if {$g1 <= $level} {
+            set f0 [lindex $freqs $k-1]
+            set f1 [lindex $freqs $k]
+            set g0 [lindex $gains $k-1]
+            return [expr {exp(log($f0) + ($level - $g0) / ($g1 - $g0) * (log($f1) - log($f0)))}]
+        }
+    }
+    return ""
 }

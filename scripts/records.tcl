@@ -140,9 +140,8 @@ proc record_spectrum {parameters dir} {
 }
 
 # Field-to-output response from 100 Hz to 99 kHz
-# Each point is one tone of 0.1 G, read by a single-bin DFT over whole tone cycles of the
-# field and of the output, both averaged over the same 0.5 us slots, so the averaging cancels.
-# The last point is 99 kHz because a tone on the 100 kHz clock lands on its own chopping products.
+# Each point is one tone of 0.1 G, read over whole tone cycles from 0.5 us slot means of the
+# field and of the output. The last point is 99 kHz because a tone on the 100 kHz clock lands on its own chopping products.
 proc record_response {parameters dir} {
     global chop_period target_slope
     set division 20
@@ -160,31 +159,9 @@ proc record_response {parameters dir} {
         dict set run stop_s [expr {$settle + $window}]
         model::run $::vvp $run $out
         set record [model::read_record $out]
-        set t_start [expr {$settle + 1e-12}]
-        set sums {0.0 0.0 0.0 0.0}
-        set omega [expr {2.0 * acos(-1.0) * $f}]
-        foreach t [dict get $record t] field [dict get $record field] vout [dict get $record vout] {
-            if {$t <= $t_start} {
-                continue
-            }
-            set centre [expr {$t - 0.5 * $slot}]
-            set c [expr {cos($omega * $centre)}]
-            set s [expr {sin($omega * $centre)}]
-            lset sums 0 [expr {[lindex $sums 0] + $field * $c}]
-            lset sums 1 [expr {[lindex $sums 1] + $field * $s}]
-            lset sums 2 [expr {[lindex $sums 2] + $vout * $c}]
-            lset sums 3 [expr {[lindex $sums 3] + $vout * $s}]
-        }
-        lassign $sums fc fs vc vs
-        # output over field; a lagging output reads a negative phase
-        set denominator [expr {$fc * $fc + $fs * $fs}]
-        if {$denominator <= 0} {
-            error "response: no field tone at $f Hz"
-        }
-        set re [expr {($vc * $fc + $vs * $fs) / $denominator / $target_slope}]
-        set im [expr {($vc * $fs - $vs * $fc) / $denominator / $target_slope}]
-        set gain_db [expr {20.0 * log10(hypot($re, $im))}]
-        set phase_deg [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+        lassign [measure::tone_response [dict get $record t] [dict get $record field] \
+            [dict get $record vout] $f $settle $slot] gain phase_deg
+        set gain_db [expr {20.0 * log10($gain / $target_slope)}]
         puts [format "  %8.0f Hz: %+7.3f dB, %+7.2f deg" $f $gain_db $phase_deg]
         lappend points [list $f $gain_db $phase_deg]
     }
@@ -197,18 +174,13 @@ proc record_response {parameters dir} {
     }
     close $channel
 
-    # -3 dB point from the table
-    set f3db ""
-    set previous {}
+    set freqs {}
+    set gains {}
     foreach point $points {
-        lassign $point f gain
-        if {$gain <= -3.0 && $previous ne ""} {
-            lassign $previous f0 g0
-            set f3db [expr {exp(log($f0) + (-3.0 - $g0) / ($gain - $g0) * (log($f) - log($f0)))}]
-            break
-        }
-        set previous $point
+        lappend freqs [lindex $point 0]
+        lappend gains [lindex $point 1]
     }
+    set f3db [measure::falls_to $freqs $gains -3.0]
     return [dict create points $points f3db_hz $f3db table $table]
 }
 

@@ -233,4 +233,50 @@ test read-columns-complex {a complex vector becomes .re and .im} -setup {
     list [dict get $columns x.re] [dict get $columns x.im]
 } -result {{1.0 0.5} {-0.5 -0.25}}
 
+# Tone response from slot means
+proc slot_tone {frequency gain phase_deg slot count} {
+    global pi
+    set times {}; set inputs {}; set outputs {}
+    set phase [expr {$phase_deg * $pi / 180.0}]
+    set omega [expr {2.0 * $pi * $frequency}]
+    for {set k 1} {$k <= $count} {incr k} {
+        set t [expr {$k * $slot}]
+        # exact slot means of sin(wt) and g sin(wt + phase)
+        set a [expr {$t - $slot}]
+        lappend times $t
+        lappend inputs [expr {(cos($omega * $a) - cos($omega * $t)) / ($omega * $slot)}]
+        lappend outputs [expr {$gain * (cos($omega * $a + $phase) - cos($omega * $t + $phase)) / ($omega * $slot)}]
+    }
+    list $times $inputs $outputs
+}
+
+foreach {name gain phase} {lag 0.125 -30.0 lead 0.5 20.0} {
+    test tone-response-$name "gain $gain and phase $phase deg come back" -body {
+        lassign [slot_tone 1e3 $gain $phase 0.5e-6 8000] times inputs outputs
+        lassign [measure::tone_response $times $inputs $outputs 1e3 1e-3 0.5e-6] g p
+        list [format %.6f $g] [format %.3f $p]
+    } -result [list [format %.6f $gain] [format %.3f $phase]]
+}
+
+test tone-response-partial {a window of a fraction of a cycle fails} -body {
+    lassign [slot_tone 1e3 0.25 0.0 0.5e-6 3000] times inputs outputs
+    measure::tone_response $times $inputs $outputs 1e3 0.2e-3 0.5e-6
+} -returnCodes error -match glob -result {*whole number*}
+
+test tone-response-unequal {records of unequal length fail} -body {
+    measure::tone_response {1 2 3} {1 2} {1 2 3} 1e3 0 1e-6
+} -returnCodes error -match glob -result {*unequal*}
+
+test falls-to-known {a falling response reads its -3 dB point} -body {
+    format %.1f [measure::falls_to {1e3 1e4 1e5} {0.0 -1.0 -5.0} -3.0]
+} -result 31622.8
+
+test falls-to-none {a response that never falls reads empty} -body {
+    measure::falls_to {1e3 1e4} {0.0 -1.0} -3.0
+} -result {}
+
+test falls-to-low-start {a response that starts below the level fails} -body {
+    measure::falls_to {1e3 1e4} {-4.0 -5.0} -3.0
+} -returnCodes error -match glob -result {*starts at or below*}
+
 cleanupTests

@@ -1,0 +1,118 @@
+Demflux closed-loop AMR readout channel
+=======================================
+
+Demflux reads an anisotropic magnetoresistive (AMR) bridge in closed loop. An integrating loop
+drives the bridge's offset strap until the bridge sits at null, so the strap current carries the
+field. You read the output across a 250 Ohm sense resistor in series with the strap, and the
+sensitivity of 250 mV/G is set by the strap constant (1 mA/G) and that resistor, not by the
+permalloy. The bridge amplifier is chopped at 100 kHz, which removes its offset and 1/f noise.
+
+The IP is analog, for IHP SG13G2. It uses sg13_hv MOS devices, rppd resistors and cap_cmim
+capacitors, and runs from one 3.0 to 3.6 V supply over -40 to 85 C. The chopper and the bridge
+amplifier are drawn; every figure marked extracted below was simulated on their extraction.
+
+Block diagram
+-------------
+
+::
+
+   CLK 100 kHz --> clockgen --> PH1 PH1B PH2 PH2B ---+-------------------+
+                                                     |                   |
+   AMR bridge  INP/INN --> chopper --> bridge_amp --> chopper --> loop_filter --> strap_driver --> STRP/STRN
+      ^                                 (gain 50)                (integrator,     (class-AB,          |
+      |                                                            VMID)           6.15 mA/V)         |
+      +-- field seen = H_ext - I_strap x 1 G/mA <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <----------+
+   bias (beta multiplier with start-up) --> 10 uA to each op-amp and the driver
+
+The input chopper turns the bridge signal into a 100 kHz square wave ahead of the bridge
+amplifier (gain 50, -3 dB near 580 kHz), and the output chopper turns it back ahead of the
+difference integrator (R x C of 5.7 us at tt, referred to a divided mid-supply VMID). The strap
+driver is fully differential, with a degenerated input pair, class-AB outputs and a triode-sensed
+common-mode loop, and drives the strap and sense resistor with 1.6 times the integrator's swing
+about VMID. The loop crosses over near 27 kHz at tt.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - Bridge outputs, common mode about VDD/2 (bridge excited from VDD)
+   * - STRP, STRN
+     - out
+     - Strap drive. The strap and the 250 Ohm sense resistor sit in series between them, and each
+       pin may see 1 to 50 pF to ground
+   * - CLK
+     - in
+     - Chopping clock, 100 kHz, 50 +- 1 % duty cycle
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+
+The duty cycle of CLK sets how well the bridge amplifier's offset cancels. PH1 and PH2 copy it,
+and each percent of imbalance leaves about 17 uV of residual offset at the bridge. The residual
+offset rows below were run with CLK at 51 %.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 85 C
+   * - CLK
+     - 100 kHz, 50 +- 1 % duty, edges of 10 ns through 1 kOhm in the benches
+   * - Load on each strap pin
+     - 1 to 50 pF to ground
+   * - Bridge
+     - four 1 kOhm strips, dR/R0 2.5 % falling 0.3 %/C, Hk 25 G, about 1 mV/V/G
+   * - Strap
+     - 1 mA/G, 10 Ohm and 20 nH
+   * - Sense resistor
+     - 250 Ohm, 0.1 %, outside the IP
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over the sign-off run at the corner named. The corners are tt (3.3 V,
+27 C), ss_cold (slow process, 3.0 V, -40 C, worst-case passives) and ff_hot (fast process, 3.6 V,
+85 C, best-case passives); the noise rows are held at 27 C at each process corner. The source
+column says whether a figure comes from the real-number model, from schematics, or from the
+extracted drawn core with the other blocks schematic.
+
+FIGURES
+
+Typical performance
+-------------------
+
+PLOTS
+
+Layout
+------
+
+.. figure:: images/chopper.png
+
+   Chopper, 72.8 x 39.6 um, one cell used twice: four transmission gates between half-size
+   dummies, tap rings and a guard ring.
+
+.. figure:: images/bridge_amp.png
+
+   Bridge amplifier, 163 x 471 um: both op-amps with common-centroid input pairs, the
+   interleaved Rf and RG row, and a guard ring around each op-amp.
+
+Limitations
+-----------
+
+LIMITS

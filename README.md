@@ -96,7 +96,10 @@ make check      # builds the bridge model and the drawn core, runs the project's
 ```
 
 `make crossings` reruns the one-off runs at the crossings of the ranges, and `make pictures`
-redraws the layout PNGs.
+redraws the layout PNGs. `make records` runs the model's long records at each corner (full
+linearity over +-2 G in 0.1 G steps, a 32768-period spectrum of the 1 G, 1 kHz tone, and the
+field-to-output response to 99 kHz) and writes them to `doc/records/`. `make datasheet` redraws
+the datasheet's figures from one-off runs at tt and those records.
 
 `make check` is also what continuous integration runs (`.ci/run`, which first installs the Debian
 packages it needs).
@@ -111,7 +114,9 @@ packages it needs).
 | `signoff` | the project's sign-off: runs the benches at every corner and mismatch sample and holds each figure to its row |
 | Magic 8.3 with the kit's tech files | draws the chopper and bridge amplifier from `layout/*.tcl` |
 | KLayout (Python module) | the layout pictures only (`make pictures`) |
-| Tcl 8.6 with tcllib, make, patch | measurement scripts, tests, the build |
+| Icarus Verilog 12 or newer (`iverilog`, `vvp`) | the real-number model of the channel (`model/`) |
+| ImageMagick with the DejaVu fonts | the datasheet figures (`make datasheet`) and the chart tests |
+| Tcl 8.6 with tcllib, make, patch | measurement scripts, spectra, tests, the build |
 
 `signoff run signoff/demflux.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list; it is not a sign-off.
@@ -146,6 +151,13 @@ that range.
 The bridge itself is a bench model in Verilog-A (`models/amr_bridge.va`): four strips, the strap
 (10 Ohm + 20 nH), a settable offset and the strips' thermal noise.
 
+`model/` holds a real-number SystemVerilog model of the whole channel, one module a block, run by
+Icarus Verilog: the bridge law, the choppers as a +-1 product with the clock's gap, the bridge
+amplifier as gain, one pole and offset, the difference integrator with its R x C and finite gain,
+the driver as its measured polynomial with source and sink limits, and the strap as L/R. Its
+parameters come from block benches run at the same corner (`scripts/model_bench.tcl`), and it
+carries the spectra and sweeps that are too long for the transistors.
+
 ## Benches
 
 Whole-channel benches share one fixture (`benches/channel.inc`): the bridge, the strap and sense
@@ -173,12 +185,17 @@ LVS in the blocks' own configurations, and the merge has its own tests.
 | bridge_amp_ac | bridge amplifier bandwidth and noise, loaded by the output chopper and loop filter |
 | chopper_ron | on resistance of each chopper gate, the chopper alone |
 | chopper_offset | chopped residual offset of the chopper with its clock generator (no row) |
+| loop_filter_ac | integrator R x C and DC gain in place, for the model |
+| noise_density | input-referred noise density with phase 1 held, for the datasheet (no row) |
+| model | block benches at the corner (bridge amplifier, loop filter, op-amp, clock, driver), then the model: SFDR of a 1 G, 1 kHz field from 100 Hz to 20 kHz and its sensitivity error |
+| agreement | the same block benches at tt, a short whole-channel run over -1 and +1 G, and the model over the same plateaus: their sensitivity difference |
 
 Waveform measurements (averages over whole chopper periods, the best-fit line, the step-response
 bandwidth, loop phase margins) are Tcl in `scripts/`, with their own tests under `tests/`.
 
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan with the test or run for each finding.
+`doc/datasheet.rst` is the datasheet of the IP, and `doc/records/` holds the model's long
+records. `doc/design_review.rst` holds the review of the plan with the test or run for each finding.
 `doc/crossings.rst` holds the one-off runs at the crossings of the ranges. `doc/failures/` keeps
 one note for each design failure met so far, with its cause and fix.
