@@ -221,12 +221,14 @@ proc ::params::write_spiceinit {dir pdk_root {extra {}}} {
     close $channel
 }
 
-# Run run.sp in a folder; fail on a non-zero exit or any error ngspice prints
-proc ::params::run_ngspice {dir} {
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
+# Start run.sp in a folder and return its pipe; finish_ngspice waits for it
+proc ::params::start_ngspice {dir} {
+    open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $dir] r
+}
+
+# Wait for a run; fail on a non-zero exit or any error ngspice prints
+proc ::params::finish_ngspice {dir pipe} {
+    set failed [catch {close $pipe} message]
     if {![file readable [file join $dir run.log]]} {
         error "ngspice left no log in $dir: $message"
     }
@@ -244,4 +246,9 @@ proc ::params::run_ngspice {dir} {
         }
     }
     return $log
+}
+
+# Run run.sp in a folder and return its log
+proc ::params::run_ngspice {dir} {
+    finish_ngspice $dir [start_ngspice $dir]
 }

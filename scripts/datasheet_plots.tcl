@@ -76,7 +76,8 @@ proc spectrum_chart {records out} {
     global chop_period
     set samples [spectrum::read_column [need [file join $records spectrum.txt]] vout]
     set count [llength $samples]
-    set result [spectrum::sfdr $samples [expr {1.0 / $chop_period}] 1e3 100.0 20e3]
+    set tone [spectrum::on_bin 1e3 [expr {1.0 / $chop_period}] $count]
+    set result [spectrum::sfdr $samples [expr {1.0 / $chop_period}] $tone 100.0 20e3]
     set bins [dict get $result bins]
     set freqs {}
     set levels {}
@@ -90,7 +91,7 @@ proc spectrum_chart {records out} {
         incr k
     }
     plot::chart [file join $out spectrum] [dict create \
-        title [format "Model output spectrum, 1 G at 1 kHz, tt (SFDR %.1f dB)" [dict get $result sfdr_db]] \
+        title [format "Model output spectrum, 1 G at %.2f Hz, tt (SFDR %.1f dB)" $tone [dict get $result sfdr_db]] \
         panels [list [dict create \
             x {title "frequency (Hz)" min 0 max 50000} \
             y {title "level (dBc)" min -160 max 0} \

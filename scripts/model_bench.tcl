@@ -26,18 +26,47 @@ proc required_env {name} {
     return $env($name)
 }
 
-proc block {name deck expected {post {}}} {
-    global root run_dir cells header netlist env
+# Write a block's deck into its own folder
+proc prepare {name deck} {
+    global root run_dir cells header netlist
     set dir [file join $run_dir $name]
     file mkdir $dir
     params::write_spiceinit $dir [required_env PDK_ROOT] [list [file join $root build osdi amr_bridge.osdi]]
     set channel [open [file join $dir run.sp] w]
     puts $channel [params::deck_text $deck $root $cells $header $netlist]
     close $channel
+    return $dir
+}
 
-    puts "model_bench: simulating $name from $deck"
+# Simulate decks side by side, one ngspice thread each; return each one's log by name
+# The block benches are short next to the tone, and at a fault, whose corners run one after
+# the other, side-by-side runs keep the bench within about a minute.
+proc simulate {decks} {
+    set pipes {}
+    foreach {name deck} $decks {
+        set dir [prepare $name $deck]
+        puts "model_bench: simulating $name from $deck"
+        dict set pipes $name [list $dir [params::start_ngspice $dir]]
+    }
     flush stdout
-    set log [params::run_ngspice $dir]
+    set logs [dict create]
+    set failures {}
+    dict for {name entry} $pipes {
+        lassign $entry dir pipe
+        if {[catch {dict set logs $name [params::finish_ngspice $dir $pipe]} message]} {
+            lappend failures "$name: $message"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "; "]
+    }
+    return $logs
+}
+
+# Figures of one block from its log and its post task
+proc block {name log expected {post {}}} {
+    global root run_dir env
+    set dir [file join $run_dir $name]
     set found [params::figures $log]
     if {[llength $post] > 0} {
         set env(SIGNOFF_DIR) $dir
@@ -55,11 +84,11 @@ proc block {name deck expected {post {}}} {
 }
 
 # Block benches at this corner
-proc block_parameters {} {
+proc block_parameters {logs} {
     global run_dir clk_hz
     set parameters [dict create]
 
-    set amp [block bridge_amp benches/bridge_amp_ac.sp {gain_db f3db_khz}]
+    set amp [block bridge_amp [dict get $logs bridge_amp] {gain_db f3db_khz}]
     set gain [expr {pow(10.0, [dict get $amp gain_db] / 20.0)}]
     set pole [expr {1e3 * [dict get $amp f3db_khz]}]
     dict set parameters amp_gain $gain
@@ -68,22 +97,22 @@ proc block_parameters {} {
     figure amp_pole_khz [expr {$pole / 1e3}]
     figure eta [params::eta $pole $clk_hz]
 
-    set filter [block loop_filter benches/loop_filter_ac.sp {rc_us int_gain_db}]
+    set filter [block loop_filter [dict get $logs loop_filter] {rc_us int_gain_db}]
     dict set parameters int_rc_s [expr {1e-6 * [dict get $filter rc_us]}]
     dict set parameters int_gain [expr {pow(10.0, [dict get $filter int_gain_db] / 20.0)}]
     figure int_rc_us [dict get $filter rc_us]
     figure int_gain_db [dict get $filter int_gain_db]
 
-    set opamp [block opamp benches/opamp_ol.sp {offset_mv}]
+    set opamp [block opamp [dict get $logs opamp] {offset_mv}]
     dict set parameters int_offset_v [expr {1e-3 * [dict get $opamp offset_mv]}]
     figure int_offset_mv [dict get $opamp offset_mv]
 
-    set clock [block clock benches/noc.sp {gap_rise_ns gap_fall_ns} {gaps}]
+    set clock [block clock [dict get $logs clock] {gap_rise_ns gap_fall_ns} {gaps}]
     set gap [expr {0.5e-9 * ([dict get $clock gap_rise_ns] + [dict get $clock gap_fall_ns])}]
     dict set parameters gap_s $gap
     figure gap_ns [expr {1e9 * $gap}]
 
-    set driver [block driver benches/driver.sp {gm_ma_v hd2_db hd3_db fund_ma} {range + harmonics}]
+    set driver [block driver [dict get $logs driver] {gm_ma_v hd2_db hd3_db fund_ma} {range + harmonics}]
     set gm [expr {1e-3 * [dict get $driver gm_ma_v]}]
     set columns [measure::read_columns [file join $run_dir driver sweep.txt]]
     set xs [dict get $columns x]
@@ -176,22 +205,25 @@ proc model_sfdr {parameters} {
     set samples 4096
     set settle 1e-3
     set out [file join $dir record.txt]
+    set tone [spectrum::on_bin 1e3 $clk_hz $samples]
     dict set parameters tone_amp_g 1.0
-    dict set parameters tone_hz 1e3
+    dict set parameters tone_hz $tone
     dict set parameters stop_s [expr {$settle + $samples * $chop_period}]
+
+    # Take 50 ns steps: at tt the SFDR reads within 0.05 dB of 25 ns steps in half the time
+    dict set parameters dt_s 50e-9
     model::run $vvp $parameters $out
     set record [model::read_record $out]
     set outputs [lrange [dict get $record vout] end-[expr {$samples - 1}] end]
     if {[llength $outputs] != $samples} {
         error "tone: [llength $outputs] periods recorded, $samples expected"
     }
-    return [spectrum::sfdr $outputs $clk_hz 1e3 100.0 20e3]
+    return [spectrum::sfdr $outputs $clk_hz $tone 100.0 20e3]
 }
 
 # Transistor sensitivity from a short whole-channel run
 proc transistor_sensitivity {fields ends} {
     global run_dir chop_period
-    block channel benches/loop_sens.sp {}
     set columns [measure::read_columns [file join $run_dir channel loop_sens.txt]]
     set times [dict get $columns time]
     set outputs {}
@@ -220,7 +252,17 @@ if {[catch {
         error "no compiled model $vvp; run make model"
     }
 
-    set parameters [block_parameters]
+    set decks {
+        clock benches/noc.sp
+        driver benches/driver.sp
+        bridge_amp benches/bridge_amp_ac.sp
+        loop_filter benches/loop_filter_ac.sp
+        opamp benches/opamp_ol.sp
+    }
+    if {$task eq "agreement"} {
+        set decks [linsert $decks 0 channel benches/loop_sens.sp]
+    }
+    set parameters [block_parameters [simulate $decks]]
     write_parameters [file join $run_dir parameters.txt] $parameters
 
     if {$task eq "sfdr"} {

@@ -109,8 +109,9 @@ proc record_spectrum {parameters dir} {
     set samples 32768
     set settle 1e-3
     set out [file join $dir spectrum.record]
+    set tone [spectrum::on_bin 1e3 [expr {1.0 / $chop_period}] $samples]
     dict set parameters tone_amp_g 1.0
-    dict set parameters tone_hz 1e3
+    dict set parameters tone_hz $tone
     dict set parameters stop_s [expr {$settle + $samples * $chop_period}]
     model::run $::vvp $parameters $out
     set record [model::read_record $out]
@@ -122,13 +123,13 @@ proc record_spectrum {parameters dir} {
         puts $channel $value
     }
     close $channel
-    set result [spectrum::sfdr $outputs [expr {1.0 / $chop_period}] 1e3 100.0 20e3]
+    set result [spectrum::sfdr $outputs [expr {1.0 / $chop_period}] $tone 100.0 20e3]
 
     # harmonic levels from the bins, each the peak within two bins of n kHz
     set bins [dict get $result bins]
     set harmonics {}
     foreach n {2 3 4 5} {
-        set centre [expr {round($n * 1e3 * $samples * $chop_period)}]
+        set centre [expr {round($n * $tone * $samples * $chop_period)}]
         set level -Inf
         for {set k [expr {$centre - 2}]} {$k <= $centre + 2} {incr k} {
             set level [expr {max($level, [lindex $bins $k])}]
@@ -136,7 +137,7 @@ proc record_spectrum {parameters dir} {
         lappend harmonics $n $level
     }
     return [dict create sfdr_db [dict get $result sfdr_db] spur_hz [dict get $result spur_hz] \
-        harmonics $harmonics samples $samples table $table]
+        harmonics $harmonics samples $samples tone_hz $tone table $table]
 }
 
 # Field-to-output response from 100 Hz to 99 kHz
@@ -242,9 +243,9 @@ foreach name $wanted {
                 foreach {n level} [dict get $result harmonics] {
                     lappend levels [format "HD%d %.1f dBc" $n $level]
                 }
-                lappend lines [format "%s: SFDR %.1f dB from 100 Hz to 20 kHz, largest spur at %.0f Hz; %s; %d periods after 1 ms." \
+                lappend lines [format "%s: SFDR %.1f dB from 100 Hz to 20 kHz, largest spur at %.0f Hz; %s; %d periods after 1 ms, tone at %.2f Hz." \
                     $corner [dict get $result sfdr_db] [dict get $result spur_hz] [join $levels ", "] \
-                    [dict get $result samples]] ""
+                    [dict get $result samples] [dict get $result tone_hz]] ""
             }
             response {
                 set f3db [dict get $result f3db_hz]

@@ -5,7 +5,7 @@ package require math::fourier
 package provide demflux::spectrum 1.0
 
 namespace eval ::spectrum {
-    namespace export sfdr read_column
+    namespace export sfdr read_column on_bin
 
     # 4-term Blackman-Harris, main lobe +-4 bins
     variable window_terms {0.35875 0.48829 0.14128 0.01168}
@@ -151,6 +151,17 @@ proc ::spectrum::sfdr {samples fs f0 fmin fmax} {
 
 # Read one column of a whitespace table. The first line holds the names
 # (no leading #), every later line one number for each name.
+# Nearest frequency with a whole number of cycles in count samples
+# A tone on a bin leaves the periodic window's leakage inside its main lobe, so spurs close
+# to it are not masked by sidelobes 92 dB down.
+proc ::spectrum::on_bin {frequency fs count} {
+    if {$frequency <= 0 || $fs <= 0 || $count < 1} {
+        error "spectrum: frequency, rate and count must be positive"
+    }
+    set bin [expr {max(1, round($frequency * $count / $fs))}]
+    return [expr {$bin * double($fs) / $count}]
+}
+
 proc ::spectrum::read_column {path column} {
     if {![file readable $path]} {
         error "spectrum: no record file $path"

@@ -170,6 +170,15 @@ test read-column-names-only {names without data fail} -setup {
     removeFile record.txt
 } -returnCodes error -match glob -result {*no data*}
 
+# Tone on a bin
+test on-bin-known {1 kHz at 100 kHz over 4096 and 32768 samples moves to 41 and 328 bins} -body {
+    list [format %.4f [spectrum::on_bin 1e3 1e5 4096]] [format %.4f [spectrum::on_bin 1e3 1e5 32768]]
+} -result {1000.9766 1000.9766}
+
+test on-bin-bad {a zero rate fails} -body {
+    spectrum::on_bin 1e3 0 4096
+} -returnCodes error -match glob -result {spectrum: *}
+
 # Command line
 test command-line {the script prints its three figures} -setup {
     set lines "time vout"
