@@ -97,7 +97,39 @@ FIGURES
 Typical performance
 -------------------
 
-PLOTS
+The figures below come from one-off runs of ``make datasheet`` at tt (``signoff sim
+signoff/demflux.toml loop_dc loop_ac noise_density --corner tt``, extracted core) and from the
+model's long records of ``make records``; RUNS.
+
+.. figure:: images/transfer.png
+
+   Output across the 250 Ohm sense resistor over +-2 G and its deviation from the best-fit line.
+   The line is the model in 0.1 G steps; the points are the whole channel on transistors
+   (loop_dc), each averaged over four whole chopper periods at the end of its plateau.
+
+.. figure:: images/spectrum.png
+
+   Output spectrum of the model for a 1 G field at 1000.98 Hz (a tone on a bin of the 32768-point
+   record), one sample per chopper period, Blackman-Harris window.
+
+.. figure:: images/bode.png
+
+   Loop gain with the choppers held in phase 1, broken at the bridge terminals by double
+   injection. The chopping loop crosses over a little lower, because the chopped bridge
+   amplifier's gain is reduced by eta (about 0.89).
+
+.. figure:: images/noise.png
+
+   Input-referred noise density with phase 1 held (.noise estimate, bridge included), referred
+   by the gain from the bridge terminal to the bridge amplifier's output. With the loop closed
+   that gain falls below the crossover near 27 kHz, so the curve there rises with the loop gain
+   and with the held amplifier's 1/f noise, and neither reaches the chopped channel's band. The
+   level that counts is the one at 100 kHz, to which chopping moves the band.
+
+.. figure:: images/step.png
+
+   Output for a 0.2 G field step, chopping. The settling is first order with the closed-loop
+   bandwidth of the table.
 
 Layout
 ------

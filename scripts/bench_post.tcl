@@ -108,20 +108,8 @@ proc task_loop {args} {
         if {![regexp {^(\w+):(\w+)$} $item - name loop]} {
             error "loop: '$item' is not FIGURE:LOOP"
         }
-        set voltages [measure::read_columns [wave_file loop_${loop}_v.txt]]
-        set currents [measure::read_columns [wave_file loop_${loop}_i.txt]]
-        set freqs [dict get $voltages frequency]
-        if {$freqs ne [dict get $currents frequency]} {
-            error "loop $loop: the two runs differ in frequency"
-        }
-        set v_out {}; set v_in {}; set i_forward {}
-        foreach a [dict get $voltages vout.re] b [dict get $voltages vout.im] \
-                c [dict get $voltages vin.re] d [dict get $voltages vin.im] \
-                e [dict get $currents ifwd.re] g [dict get $currents ifwd.im] {
-            lappend v_out [list $a $b]
-            lappend v_in [list $c $d]
-            lappend i_forward [list $e $g]
-        }
+        lassign [measure::loop_records [wave_file loop_${loop}_v.txt] \
+            [wave_file loop_${loop}_i.txt]] freqs v_out v_in i_forward
         lassign [measure::loop_margin $freqs $v_out $v_in $i_forward] f_cross margin
         figure $name $margin
         figure pm_${loop}_deg $margin

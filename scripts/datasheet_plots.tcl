@@ -100,17 +100,8 @@ proc spectrum_chart {records out} {
 
 # Loop gain with the choppers held in phase 1
 proc bode_chart {sim out} {
-    set voltages [measure::read_columns [need [file join $sim loop_ac tt loop_held1_v.txt]]]
-    set currents [measure::read_columns [need [file join $sim loop_ac tt loop_held1_i.txt]]]
-    set v_out {}; set v_in {}; set i_forward {}
-    foreach a [dict get $voltages vout.re] b [dict get $voltages vout.im] \
-            c [dict get $voltages vin.re] d [dict get $voltages vin.im] \
-            e [dict get $currents ifwd.re] g [dict get $currents ifwd.im] {
-        lappend v_out [list $a $b]
-        lappend v_in [list $c $d]
-        lappend i_forward [list $e $g]
-    }
-    set freqs [dict get $voltages frequency]
+    lassign [measure::loop_records [need [file join $sim loop_ac tt loop_held1_v.txt]] \
+        [need [file join $sim loop_ac tt loop_held1_i.txt]]] freqs v_out v_in i_forward
     lassign [measure::loop_gain $freqs $v_out $v_in $i_forward] magnitudes phases
     set gains {}
     foreach magnitude $magnitudes {

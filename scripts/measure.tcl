@@ -5,7 +5,7 @@ package provide demflux::measure 1.0
 
 namespace eval ::measure {
     namespace export read_columns period_mean plateaus line_fit nonlinearity step_bandwidth \
-        loop_gain loop_margin crossings harmonic tone_response falls_to
+        loop_records loop_gain loop_margin crossings harmonic tone_response falls_to
 }
 
 # Read a whitespace table with one header line of names
@@ -326,6 +326,25 @@ proc ::measure::loop_gain {freqs v_out v_in i_forward} {
         lappend phases [expr {($phase + $unwrap) * 180.0 / $pi}]
     }
     return [list $magnitudes $phases]
+}
+
+# Both runs of a double injection from their files: frequencies and complex lists
+proc ::measure::loop_records {voltage_path current_path} {
+    set voltages [read_columns $voltage_path]
+    set currents [read_columns $current_path]
+    set freqs [dict get $voltages frequency]
+    if {$freqs ne [dict get $currents frequency]} {
+        error "measure: $voltage_path and $current_path differ in frequency"
+    }
+    set v_out {}; set v_in {}; set i_forward {}
+    foreach a [dict get $voltages vout.re] b [dict get $voltages vout.im] \
+            c [dict get $voltages vin.re] d [dict get $voltages vin.im] \
+            e [dict get $currents ifwd.re] g [dict get $currents ifwd.im] {
+        lappend v_out [list $a $b]
+        lappend v_in [list $c $d]
+        lappend i_forward [list $e $g]
+    }
+    return [list $freqs $v_out $v_in $i_forward]
 }
 
 # Phase margin and crossover of the loop gain

@@ -1,7 +1,7 @@
 Model linearity over +-2 G
 ==========================
 
-Made by `make records` (scripts/records.tcl) on commit 98916b8 with uncommitted changes, 2026-12-23 05:56 UTC.
+Made by `make records` (scripts/records.tcl) on commit 10556f9 with uncommitted changes, 2026-12-23 06:10 UTC.
 Block parameters from `signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot`, read from build/records/sim/spec.
 
 tt: sensitivity error -0.00011 %, nonlinearity 0.00003 %FS (worst at -2.0 G), output offset 0.0931 mV; 41 plateaus, table in linearity.txt.
