@@ -92,7 +92,131 @@ Each figure is the worst over the sign-off run at the corner named. The corners 
 column says whether a figure comes from the real-number model, from schematics, or from the
 extracted drawn core with the other blocks schematic.
 
-FIGURES
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 24
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Sensitivity error against 250 mV/G (%)
+     - +-0.5
+     - SENS_TT
+     - SENS_SS
+     - SENS_FF
+     - extracted core, loop_dc
+   * - Nonlinearity over +-2 G (%FS of 500 mV)
+     - 0.1 max
+     - NL_TT
+     - NL_SS
+     - NL_FF
+     - extracted core, loop_dc
+   * - Residual offset at the bridge, \|mean\| + 3 sigma of 20 samples, CLK at 51 % (uV)
+     - 200 max
+     - OFF_TT
+     - OFF_SS
+     - OFF_FF
+     - extracted core, loop_offset
+   * - Input-referred noise at 100 kHz, choppers held, 27 C (nV/rtHz, estimate)
+     - 15 max
+     - NO_TT
+     - NO_SS
+     - NO_FF
+     - extracted core, .noise
+   * - Closed-loop -3 dB bandwidth, chopping step (kHz)
+     - 10 min
+     - BW_TT
+     - BW_SS
+     - BW_FF
+     - extracted core, loop_ac
+   * - Loop phase margin, choppers held (deg)
+     - 45 min
+     - PM_TT
+     - PM_SS
+     - PM_FF
+     - extracted core, loop_ac
+   * - Worst op-amp phase margin in its own feedback (deg)
+     - 55 min
+     - OPM_TT
+     - OPM_SS
+     - OPM_FF
+     - schematic, opamp_stab
+   * - Bias current after a 1 ms supply ramp and from the held zero state (uA)
+     - 4 min
+     - ST_TT
+     - ST_SS
+     - ST_FF
+     - schematic, startup
+   * - Quiescent power, bridge excitation and strap current excluded (mW)
+     - 12 max
+     - PW_TT
+     - 
+     - 
+     - extracted core, power
+   * - Clock non-overlap gap, worst edge (ns)
+     - 2 min
+     - GAP_TT
+     - GAP_SS
+     - GAP_FF
+     - schematic clock, extracted choppers as load, noc
+   * - SFDR, 1 G at 1 kHz, 100 Hz to 20 kHz (dB)
+     - 66 min
+     - SF_TT
+     - SF_SS
+     - SF_FF
+     - model, block parameters of the corner
+   * - Model sensitivity error (%)
+     - 
+     - MS_TT
+     - MS_SS
+     - MS_FF
+     - model
+   * - Model against transistors, sensitivity (%)
+     - +-1
+     - AG_TT
+     - 
+     - 
+     - model and extracted core, agreement
+
+The sign-off also holds these block figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 14 30
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+   * - Driver common-mode phase margin, 1 and 50 pF per strap pin (deg)
+     - 45 min
+     - DCM
+     - DCM_W
+   * - Driver HD2, HD3 at 1 mA peak, 1 kHz, open loop (dBc)
+     - -60 max
+     - DHD
+     - DHD_W
+   * - Driver linear range (mA)
+     - 3.7 min
+     - DRG
+     - DRG_W
+   * - Bridge amplifier -3 dB in place, extracted (kHz)
+     - 500 min
+     - BAB
+     - BAB_W
+   * - Op-amp gain-bandwidth (MHz)
+     - 25 min
+     - GBW
+     - GBW_W
+   * - Chopper on resistance, extracted (Ohm)
+     - 100 max
+     - RON
+     - RON_W
+
+FIGURE_RUN
 
 Typical performance
 -------------------
@@ -147,4 +271,27 @@ Layout
 Limitations
 -----------
 
-LIMITS
+Only the chopper and the bridge amplifier are drawn. The bias, loop filter, strap driver and
+clock generator are schematics with estimated wire loads in every figure above.
+
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the noise is read by .noise with each chopper phase held and the worse
+phase kept.
+
+These budgets of the design are missed by a measured figure, and no row of the table depends on
+them:
+
+- The op-amp's own input offset, \|mean\| + 3 sigma of 20 mismatch samples, is OPOFF against a
+  budget of 1.5 mV. The residual offset at the bridge stays within its limit.
+- At 85 C with worst-case passives (ss at 3.0 V, and ff at 3.6 V), the op-amp's gain-bandwidth is
+  23.7 and 24.9 MHz against 25 MHz, and the bridge amplifier's -3 dB is 451 and 471 kHz against
+  500 kHz. The closed-loop bandwidth there is still 16.1 and 19.4 kHz.
+- At ff, -40 C and 3.6 V with best-case passives, ngspice finds no operating point of the whole
+  channel with the clock held, so the held loop phase margin there is not measured. Its chopping
+  step response reads 46.7 kHz.
+
+The model represents the driver by its gain, its second and third harmonics and its current at
+the ends of its measured input sweep (VMID +- 0.7 V, about 4.3 mA), which is below the driver's
+true limit. It carries no noise.
+
+The strips' set/reset magnetization pulses are not part of this IP.

@@ -52,8 +52,8 @@ proc provenance {sim} {
         append commit " with uncommitted changes"
     }
     return [list \
-        "Made by \`make records\` (scripts/records.tcl) on commit $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC." \
-        "Block parameters from \`signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot\`, read from $sim."]
+        "Made by \`\`make records\`\` (scripts/records.tcl) on commit $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC." \
+        "Block parameters from \`\`signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot\`\`, read from $sim."]
 }
 
 # Full linearity over +-2 G in 0.1 G steps
@@ -150,7 +150,7 @@ proc record_response {parameters dir} {
     set points {}
     foreach f {100 200 500 1e3 2e3 5e3 10e3 20e3 30e3 50e3 70e3 99e3} {
         set cycles [expr {max(10, int(ceil(2e-3 * $f)))}]
-        set window [expr {$cycles / $f}]
+        set window [expr {double($cycles) / $f}]
         set settle 0.5e-3
         set out [file join $dir response.record]
         set run $parameters
@@ -197,6 +197,65 @@ proc write_record {doc name title lines} {
     puts "records: wrote $path"
 }
 
+# One corner's records into result files, for the run that starts one process a corner
+proc run_corner {corner sim build wanted} {
+    set dir [file join $build $corner]
+    file mkdir $dir
+    foreach name $wanted {
+        puts "records: $name at $corner"
+        flush stdout
+        if {[catch {
+            set parameters [corner_parameters $sim $corner]
+            set outcome [list ok [record_$name $parameters $dir]]
+        } message]} {
+            set outcome [list failed $message]
+            puts "records: $name at $corner failed: $message"
+        }
+        set channel [open [file join $dir $name.result] w]
+        puts $channel $outcome
+        close $channel
+    }
+}
+
+# Text of one corner's result
+proc result_lines {name corner result} {
+    switch $name {
+        linearity {
+            return [list [format "%s: sensitivity error %.5f %%, nonlinearity %.5f %%FS (worst at %+.1f G), output offset %.4f mV; 41 plateaus." \
+                $corner [dict get $result sens_err_pct] [dict get $result nonlin_pctfs] \
+                [dict get $result worst_field_g] [dict get $result offset_mv]] ""]
+        }
+        spectrum {
+            set levels {}
+            foreach {n level} [dict get $result harmonics] {
+                lappend levels [format "HD%d %.1f dBc" $n $level]
+            }
+            return [list [format "%s: SFDR %.1f dB from 100 Hz to 20 kHz, largest spur at %.0f Hz; %s; %d periods after 1 ms, tone at %.2f Hz." \
+                $corner [dict get $result sfdr_db] [dict get $result spur_hz] [join $levels ", "] \
+                [dict get $result samples] [dict get $result tone_hz]] ""]
+        }
+        response {
+            set f3db [dict get $result f3db_hz]
+            set text [expr {$f3db eq "" ? "no -3 dB point below 99 kHz" : [format "-3 dB at %.1f kHz" [expr {$f3db / 1e3}]]}]
+            set lines [list "$corner: $text." "" "  ========== ========= =========" \
+                "  frequency  gain (dB) phase (deg)" "  ========== ========= ========="]
+            foreach point [dict get $result points] {
+                lassign $point f gain phase
+                lappend lines [format "  %10.0f %9.3f %9.2f" $f $gain $phase]
+            }
+            lappend lines "  ========== ========= =========" ""
+            return $lines
+        }
+    }
+}
+
+set vvp [file join $root build model demflux.vvp]
+if {[lindex $argv 0] eq "--corner"} {
+    lassign $argv - corner sim build
+    run_corner $corner $sim $build [lrange $argv 4 end]
+    exit 0
+}
+
 if {[llength $argv] < 3} {
     usage
 }
@@ -210,54 +269,43 @@ foreach name $wanted {
         usage
     }
 }
-set vvp [file join $root build model demflux.vvp]
 file mkdir $build $doc
 set head [provenance $sim]
-set failures 0
 
+# Run the corners side by side, one process each, and show each log as it ends
+set pipes {}
+foreach corner $corners {
+    file delete {*}[glob -nocomplain -directory [file join $build $corner] *.result]
+    lappend pipes $corner [open |[list [info nameofexecutable] [info script] --corner $corner \
+        $sim $build {*}$wanted 2>@1] r]
+}
+foreach {corner pipe} $pipes {
+    set log [read $pipe]
+    if {[catch {close $pipe} message]} {
+        puts "records: the run at $corner ended badly: $message"
+    }
+    puts -nonewline $log
+}
+
+set failures 0
 foreach name $wanted {
     set lines [concat $head [list ""]]
     foreach corner $corners {
-        set dir [file join $build $corner]
-        file mkdir $dir
-        puts "records: $name at $corner"
-        flush stdout
-        if {[catch {
-            set parameters [corner_parameters $sim $corner]
-            set result [record_$name $parameters $dir]
-        } message]} {
+        set path [file join $build $corner $name.result]
+        if {![file readable $path]} {
             incr failures
-            lappend lines "$corner: failed, $message" ""
-            puts "records: $name at $corner failed: $message"
+            lappend lines "$corner: failed, no result was written" ""
             continue
         }
-        switch $name {
-            linearity {
-                lappend lines [format "%s: sensitivity error %.5f %%, nonlinearity %.5f %%FS (worst at %+.1f G), output offset %.4f mV; 41 plateaus, table in %s." \
-                    $corner [dict get $result sens_err_pct] [dict get $result nonlin_pctfs] \
-                    [dict get $result worst_field_g] [dict get $result offset_mv] \
-                    [file tail [dict get $result table]]] ""
-            }
-            spectrum {
-                set levels {}
-                foreach {n level} [dict get $result harmonics] {
-                    lappend levels [format "HD%d %.1f dBc" $n $level]
-                }
-                lappend lines [format "%s: SFDR %.1f dB from 100 Hz to 20 kHz, largest spur at %.0f Hz; %s; %d periods after 1 ms, tone at %.2f Hz." \
-                    $corner [dict get $result sfdr_db] [dict get $result spur_hz] [join $levels ", "] \
-                    [dict get $result samples] [dict get $result tone_hz]] ""
-            }
-            response {
-                set f3db [dict get $result f3db_hz]
-                set text [expr {$f3db eq "" ? "no -3 dB point below 99 kHz" : [format "-3 dB at %.1f kHz" [expr {$f3db / 1e3}]]}]
-                lappend lines "$corner: $text." "" "  ========== ========= ========="  "  frequency  gain (dB) phase (deg)" "  ========== ========= ========="
-                foreach point [dict get $result points] {
-                    lassign $point f gain phase
-                    lappend lines [format "  %10.0f %9.3f %9.2f" $f $gain $phase]
-                }
-                lappend lines "  ========== ========= =========" ""
-            }
+        set channel [open $path r]
+        lassign [read $channel] state result
+        close $channel
+        if {$state ne "ok"} {
+            incr failures
+            lappend lines "$corner: failed, $result" ""
+            continue
         }
+        lappend lines {*}[result_lines $name $corner $result]
     }
     switch $name {
         linearity { set title "Model linearity over +-2 G" }
