@@ -223,7 +223,7 @@ Typical performance
 
 The figures below come from one-off runs of ``make datasheet`` at tt (``signoff sim
 signoff/demflux.toml loop_dc loop_ac noise_density --corner tt``, extracted core) and from the
-model's long records of ``make records``; RUNS.
+model's long records of ``make records``, both run on commit 20c4040 on 2026-12-23.
 
 .. figure:: images/transfer.png
 

@@ -1,8 +1,8 @@
 Model spectrum of a 1 G, 1 kHz field
 ====================================
 
-Made by `make records` (scripts/records.tcl) on commit 10556f9 with uncommitted changes, 2026-12-23 06:10 UTC.
-Block parameters from `signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot`, read from build/records/sim/spec.
+Made by ``make records`` (scripts/records.tcl) on commit 20c4040, 2026-12-23 06:26 UTC.
+Block parameters from ``signoff sim signoff/demflux.toml model --corner tt,ss_cold,ff_hot``, read from build/records/sim/spec.
 
 tt: SFDR 94.7 dB from 100 Hz to 20 kHz, largest spur at 3003 Hz; HD2 -143.1 dBc, HD3 -94.7 dBc, HD4 -199.3 dBc, HD5 -157.0 dBc; 32768 periods after 1 ms, tone at 1000.98 Hz.
 

@@ -114,7 +114,7 @@ packages it needs).
 | `signoff` | the project's sign-off: runs the benches at every corner and mismatch sample and holds each figure to its row |
 | Magic 8.3 with the kit's tech files | draws the chopper and bridge amplifier from `layout/*.tcl` |
 | KLayout (Python module) | the layout pictures only (`make pictures`) |
-| Icarus Verilog 12 or newer (`iverilog`, `vvp`) | the real-number model of the channel (`model/`) |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model of the channel (`model/`) |
 | ImageMagick with the DejaVu fonts | the datasheet figures (`make datasheet`) and the chart tests |
 | Tcl 8.6 with tcllib, make, patch | measurement scripts, spectra, tests, the build |
 
