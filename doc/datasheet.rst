@@ -104,81 +104,81 @@ extracted drawn core with the other blocks schematic.
      - Source
    * - Sensitivity error against 250 mV/G (%)
      - +-0.5
-     - SENS_TT
-     - SENS_SS
-     - SENS_FF
+     - -0.0002
+     - -0.0004
+     - -0.0008
      - extracted core, loop_dc
    * - Nonlinearity over +-2 G (%FS of 500 mV)
      - 0.1 max
-     - NL_TT
-     - NL_SS
-     - NL_FF
+     - 0.0001
+     - 0.0004
+     - 0.00004
      - extracted core, loop_dc
    * - Residual offset at the bridge, \|mean\| + 3 sigma of 20 samples, CLK at 51 % (uV)
      - 200 max
-     - OFF_TT
-     - OFF_SS
-     - OFF_FF
+     - 45.8
+     - 40.8
+     - 54.1
      - extracted core, loop_offset
    * - Input-referred noise at 100 kHz, choppers held, 27 C (nV/rtHz, estimate)
      - 15 max
-     - NO_TT
-     - NO_SS
-     - NO_FF
+     - 9.70
+     - 9.95
+     - 9.48
      - extracted core, .noise
    * - Closed-loop -3 dB bandwidth, chopping step (kHz)
      - 10 min
-     - BW_TT
-     - BW_SS
-     - BW_FF
+     - 27.5
+     - 24.9
+     - 30.1
      - extracted core, loop_ac
    * - Loop phase margin, choppers held (deg)
      - 45 min
-     - PM_TT
-     - PM_SS
-     - PM_FF
+     - 85.7
+     - 86.1
+     - 86.0
      - extracted core, loop_ac
    * - Worst op-amp phase margin in its own feedback (deg)
      - 55 min
-     - OPM_TT
-     - OPM_SS
-     - OPM_FF
+     - 79.7
+     - 77.2
+     - 65.1
      - schematic, opamp_stab
    * - Bias current after a 1 ms supply ramp and from the held zero state (uA)
      - 4 min
-     - ST_TT
-     - ST_SS
-     - ST_FF
+     - 9.97
+     - 7.49
+     - 13.4
      - schematic, startup
    * - Quiescent power, bridge excitation and strap current excluded (mW)
      - 12 max
-     - PW_TT
-     - 
-     - 
+     - 9.85
+     - not a row
+     - not a row
      - extracted core, power
    * - Clock non-overlap gap, worst edge (ns)
      - 2 min
-     - GAP_TT
-     - GAP_SS
-     - GAP_FF
+     - 10.6
+     - 9.85
+     - 11.1
      - schematic clock, extracted choppers as load, noc
    * - SFDR, 1 G at 1 kHz, 100 Hz to 20 kHz (dB)
      - 66 min
-     - SF_TT
-     - SF_SS
-     - SF_FF
+     - 94.6
+     - 94.3
+     - 88.0
      - model, block parameters of the corner
    * - Model sensitivity error (%)
-     - 
-     - MS_TT
-     - MS_SS
-     - MS_FF
+     - no row
+     - -0.0001
+     - -0.00005
+     - -0.0004
      - model
    * - Model against transistors, sensitivity (%)
      - +-1
-     - AG_TT
-     - 
-     - 
+     - -0.00005
+     - not a row
+     - not a row
      - model and extracted core, agreement
 
 The sign-off also holds these block figures:
@@ -193,30 +193,35 @@ The sign-off also holds these block figures:
      - Where
    * - Driver common-mode phase margin, 1 and 50 pF per strap pin (deg)
      - 45 min
-     - DCM
-     - DCM_W
+     - 65.3
+     - ss_cold, 50 pF
    * - Driver HD2, HD3 at 1 mA peak, 1 kHz, open loop (dBc)
      - -60 max
-     - DHD
-     - DHD_W
+     - -122.5, -68.7
+     - ff_hot
    * - Driver linear range (mA)
      - 3.7 min
-     - DRG
-     - DRG_W
+     - 4.30
+     - ff_hot
    * - Bridge amplifier -3 dB in place, extracted (kHz)
      - 500 min
-     - BAB
-     - BAB_W
+     - 581
+     - tt
    * - Op-amp gain-bandwidth (MHz)
      - 25 min
-     - GBW
-     - GBW_W
+     - 30.3
+     - ff_hot
    * - Chopper on resistance, extracted (Ohm)
      - 100 max
-     - RON
-     - RON_W
+     - 68.2
+     - ss_cold
 
-FIGURE_RUN
+Every figure in these tables comes from one run of the project's continuous integration
+(``.ci/run``, which ends in ``signoff run`` on each configuration) on a clean clone of commit
+6534afa on 2026-12-23. It ended in SIGNOFF PASS for the whole channel and for both drawn blocks.
+The model rows use block parameters that the same run simulated at the same corner: the bridge
+amplifier's gain and pole, the integrator's R x C and DC gain, the op-amp's offset, the clock's
+non-overlap gap, and the driver's gain, harmonics and current limits.
 
 Typical performance
 -------------------
@@ -281,8 +286,8 @@ phase kept.
 These budgets of the design are missed by a measured figure, and no row of the table depends on
 them:
 
-- The op-amp's own input offset, \|mean\| + 3 sigma of 20 mismatch samples, is OPOFF against a
-  budget of 1.5 mV. The residual offset at the bridge stays within its limit.
+- The op-amp's own input offset, \|mean\| + 3 sigma of 20 mismatch samples, is 1.88 mV at
+  ff_hot against a budget of 1.5 mV. The residual offset at the bridge stays within its limit.
 - At 85 C with worst-case passives (ss at 3.0 V, and ff at 3.6 V), the op-amp's gain-bandwidth is
   23.7 and 24.9 MHz against 25 MHz, and the bridge amplifier's -3 dB is 451 and 471 kHz against
   500 kHz. The closed-loop bandwidth there is still 16.1 and 19.4 kHz.

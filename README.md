@@ -23,14 +23,13 @@ amplifier's offset and 1/f noise.
 ## Results
 
 The chopper and the bridge amplifier are drawn in Magic and every whole-channel figure below runs
-them extracted (capacitance only); every other block is its schematic with estimated wire loads. The
-figures come from a run of `.ci/run` (`make check`, which ends in `signoff run` on each
-configuration) on a clean clone of commit 38e41d7 on 2026-12-23, which took 31.7 minutes on 8 cores
-and ended as described below. A run on commit 4f3fedb, before the op-amp bench's DC feedback was
-mended, took 29.0 minutes and gave the same figures but for the op-amp rows. Later commits changed
-documents only. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives)
-and ff_hot (ff, 3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process
-corner.
+them extracted (capacitance only); every other block is its schematic with estimated wire loads.
+The SFDR and the model's own figures come from the real-number model, fed at each corner by block
+benches that the same run simulated at that corner. The figures come from a run of `.ci/run`
+(`make check`, which ends in `signoff run` on each configuration) on a clean clone of commit
+6534afa on 2026-12-23, which took 27.5 minutes on 8 cores. Later commits changed documents only.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff,
+3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process corner.
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
@@ -40,12 +39,13 @@ corner.
 | input-referred noise at 100 kHz (.noise estimate, choppers held) | 15 nV/rtHz | 9.70 | 9.95 | 9.48 | extracted core |
 | closed-loop bandwidth (chopping step) | 10 kHz min | 27.5 kHz | 24.9 kHz | 30.1 kHz | extracted core |
 | loop phase margin (choppers held) | 45 deg min | 85.7 deg | 86.1 deg | 86.0 deg | extracted core |
-| worst op-amp phase margin in place | 55 deg min | 80.1 deg | 80.2 deg | 65.1 deg | schematic |
+| worst op-amp phase margin in place | 55 deg min | 79.7 deg | 77.2 deg | 65.1 deg | schematic |
 | bias current, 1 ms supply ramp and held zero-current start | 4 uA min | 9.97 uA | 7.49 uA | 13.4 uA | schematic |
 | quiescent power | 12 mW | 9.85 mW | not a row | not a row | extracted core |
 | clock non-overlap gap | 2 ns min | 10.6 ns | 9.85 ns | 11.1 ns | extracted choppers as load |
-| SFDR on the model | 66 dB min | not built | not built | not built | |
-| model against transistors | +-1 % | not built | not built | not built | |
+| SFDR, 1 G at 1 kHz, 100 Hz to 20 kHz | 66 dB min (72 stretch) | 94.6 dB | 94.3 dB | 88.0 dB | model |
+| model sensitivity error | no row | -0.0001 % | -0.00005 % | -0.0004 % | model |
+| model against transistors | +-1 % | -0.00005 % | not a row | not a row | model and extracted core |
 
 The worst op-amp margin is the bridge amplifier's common-mode loop, which opamp_stab builds from the
 op-amp and feedback cells with estimated loads, because the drawn block has no port at which to
@@ -64,9 +64,9 @@ met in the same run:
 | chopper on resistance (extracted) | 100 Ohm max | 68.2 Ohm | ss_cold |
 | offset shift for a 100 uV bridge offset | -100 +- 2 uV | -100.0 uV | ss_cold, ff_hot |
 
-The stretch rows print: noise at most 10 nV/rtHz is met (9.95 at worst), and the op-amp's own offset
-against the plan's 1.5 mV budget is not (1.88 mV at ff_hot). The run on 4f3fedb read 5.48 mV there
-through the fault in "Op-amp bench offset read through rshunt".
+The stretch rows print: noise at most 10 nV/rtHz is met (9.95 at worst), SFDR of 72 dB is met
+(88.0 dB at worst), and the op-amp's own offset against the plan's 1.5 mV budget is not
+(1.88 mV at ff_hot).
 
 The drawn blocks each sign off on their own, with zero DRC errors in the kit's deck, an LVS match
 and their row on the extracted layout at every corner (SIGNOFF PASS in the same run):
@@ -79,12 +79,19 @@ and their row on the extracted layout at every corner (SIGNOFF PASS in the same 
 ![chopper layout](doc/images/chopper.png)
 ![bridge amplifier layout](doc/images/bridge_amp.png)
 
-The whole-channel configuration ended in SIGNOFF OPEN: everything that failed is on the pending
-list, so it is not a sign-off. Both planted circuit faults and the chopper's layout fault were
-caught. What stays open is listed, with its reason, in `signoff/pending`: the real-number model and
-its two rows, the model fault, the datasheet, and four budgets of the plan missed by a measured
-figure (the op-amp's offset, and at the crossings the op-amp's gain-bandwidth, the bridge
-amplifier's bandwidth and one held operating point). The crossings are in `doc/crossings.rst`.
+The whole-channel configuration ended in SIGNOFF PASS, and so did both drawn blocks. The four
+planted faults were caught: the bias start-up fault by the startup row, the clock generator's
+overlap by noc_gap, the driver's output gate on a bias line by sfdr through the model (the model's
+SFDR fell to 9.2 to 9.7 dB), and the chopper's crossed outputs by LVS. What stays open is listed,
+with its reason, in `signoff/pending`: four budgets of the plan missed by a measured figure (the
+op-amp's offset, and at the crossings the op-amp's gain-bandwidth, the bridge amplifier's bandwidth
+and one held operating point). No row depends on them. The crossings are in `doc/crossings.rst`.
+
+The model's long records (`make records`, on commit 20c4040) are in `doc/records/`: over +-2 G in
+0.1 G steps the model's nonlinearity is 0.00008 %FS at worst; a 32768-period spectrum of the 1 G
+tone reads 94.7, 94.4 and 88.1 dB SFDR at tt, ss_cold and ff_hot, each limited by the driver's
+third harmonic; the field-to-output response falls to -3 dB at 26.2, 23.9 and 29.1 kHz. The
+datasheet is `doc/datasheet.rst`.
 
 ## Quick start
 
@@ -92,7 +99,7 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make typical    # the whole circuit at typical, chopping; prints the sensitivity error
-make check      # builds the bridge model and the drawn core, runs the project's tests, then signs off every configuration
+make check      # builds the bridge and channel models and the drawn core, runs the tests, then signs off every configuration
 ```
 
 `make crossings` reruns the one-off runs at the crossings of the ranges, and `make pictures`
