@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide demflux::model 1.0
 
 namespace eval ::model {
-    namespace export run check_done read_record
+    namespace export run check_done read_record write_plateaus tone
 }
 
 # Run the compiled model with a dict of plusargs and write its record to out.
@@ -92,3 +92,40 @@ proc ::model::read_record {path} {
     }
     return $columns
 }
+
+# Field plateaus into a PWL file, 1 us steps between them; returns the plateau ends
+proc ::model::write_plateaus {path fields holds} {
+    if {[llength $fields] == 0 || [llength $fields] != [llength $holds]} {
+        error "model: plateaus need one hold for each field"
+    }
+    set channel [open $path w]
+    puts $channel "# time_s field_g"
+    set t 0.0
+    set ends {}
+    foreach field $fields hold $holds {
+        if {$hold <= 1e-6} {
+            close $channel
+            error "model: a plateau of $hold s is shorter than its 1 us step"
+        }
+        puts $channel [format "%.9g %.9g" [expr {$t > 0 ? $t + 1e-6 : 0.0}] $field]
+        set t [expr {$t + $hold}]
+        puts $channel [format "%.9g %.9g" $t $field]
+        lappend ends $t
+    }
+    close $channel
+    return $ends
+}
+
+# A 1 G tone; returns the period means of the output over samples periods after 1 ms
+proc ::model::tone {vvp params out frequency samples period} {
+    dict set params tone_amp_g 1.0
+    dict set params tone_hz $frequency
+    dict set params stop_s [expr {1e-3 + $samples * $period}]
+    run $vvp $params $out
+    set outputs [lrange [dict get [read_record $out] vout] end-[expr {$samples - 1}] end]
+    if {[llength $outputs] != $samples} {
+        error "model: [llength $outputs] periods recorded, $samples expected"
+    }
+    return $outputs
+}
+

@@ -118,6 +118,8 @@ proc block_parameters {logs} {
     set xs [dict get $columns x]
     set currents [dict get $columns iout]
     set amplitude [expr {1e-3 * [dict get $driver fund_ma] / $gm}]
+
+    # Fit the signs over VMID +- 0.35 V, the driver's input swing at +-2 G
     lassign [params::driver_poly $xs $currents $gm [dict get $driver hd2_db] \
         [dict get $driver hd3_db] $amplitude 0.35] c2 c3
     # The model clamps at the sweep's ends, VMID +- 0.7 V, below the driver's true limits
@@ -156,33 +158,13 @@ proc write_parameters {path parameters} {
     close $channel
 }
 
-# Field plateaus into a PWL file, 1 us steps between them; returns the plateau ends
-proc write_plateaus {path fields holds} {
-    set channel [open $path w]
-    puts $channel "# time_s field_g"
-    set t 0.0
-    set ends {}
-    foreach field $fields hold $holds {
-        if {$t > 0} {
-            puts $channel [format "%.9g %.9g" [expr {$t + 1e-6}] $field]
-        } else {
-            puts $channel [format "%.9g %.9g" $t $field]
-        }
-        set t [expr {$t + $hold}]
-        puts $channel [format "%.9g %.9g" $t $field]
-        lappend ends $t
-    }
-    close $channel
-    return $ends
-}
-
 # Static sensitivity of the model over field plateaus
 proc model_sensitivity {name parameters fields holds} {
     global run_dir vvp chop_period target_slope
     set dir [file join $run_dir $name]
     file mkdir $dir
     set stim [file join $dir field.pwl]
-    set ends [write_plateaus $stim $fields $holds]
+    set ends [model::write_plateaus $stim $fields $holds]
     set out [file join $dir record.txt]
     dict set parameters stim $stim
     dict set parameters stop_s [lindex $ends end]
@@ -202,38 +184,32 @@ proc model_sfdr {parameters} {
     global run_dir vvp chop_period clk_hz
     set dir [file join $run_dir tone]
     file mkdir $dir
-    set samples 4096
-    set settle 1e-3
-    set out [file join $dir record.txt]
-    set tone [spectrum::on_bin 1e3 $clk_hz $samples]
-    dict set parameters tone_amp_g 1.0
-    dict set parameters tone_hz $tone
-    dict set parameters stop_s [expr {$settle + $samples * $chop_period}]
 
     # Take 50 ns steps: at tt the SFDR reads within 0.05 dB of 25 ns steps in half the time
     dict set parameters dt_s 50e-9
-    model::run $vvp $parameters $out
-    set record [model::read_record $out]
-    set outputs [lrange [dict get $record vout] end-[expr {$samples - 1}] end]
-    if {[llength $outputs] != $samples} {
-        error "tone: [llength $outputs] periods recorded, $samples expected"
-    }
+    set samples 4096
+    set tone [spectrum::on_bin 1e3 $clk_hz $samples]
+    set outputs [model::tone $vvp $parameters [file join $dir record.txt] $tone $samples $chop_period]
     return [spectrum::sfdr $outputs $clk_hz $tone 100.0 20e3]
 }
 
-# Transistor sensitivity from a short whole-channel run
-proc transistor_sensitivity {fields ends} {
+# Field plateaus and outputs of the short whole-channel run, each output over the last four
+# periods of its plateau
+proc transistor_plateaus {} {
     global run_dir chop_period
     set columns [measure::read_columns [file join $run_dir channel loop_sens.txt]]
     set times [dict get $columns time]
-    set outputs {}
-    foreach field $fields t_end $ends {
+    set result {}
+    foreach step [measure::plateaus $times [dict get $columns field] 1e-6 [expr {8 * $chop_period}]] {
+        lassign $step t_start t_end level
         set output [measure::period_mean $times [dict get $columns vout] $t_end $chop_period 4]
-        puts [format "  transistors field %+.3f G: output %+.6f V" $field $output]
-        lappend outputs $output
+        puts [format "  transistors field %+.3f G: output %+.6f V" $level $output]
+        lappend result [list $level [expr {$t_end - $t_start}] $t_end $output]
     }
-    lassign [measure::line_fit $fields $outputs] slope intercept
-    return $slope
+    if {[llength $result] < 2} {
+        error "channel: [llength $result] field plateaus found, two or more expected"
+    }
+    return $result
 }
 
 # Main
@@ -273,11 +249,20 @@ if {[catch {
         figure spur_hz [dict get $result spur_hz]
         figure spur_db [dict get $result spur_db]
     } else {
-        # Both runs share the plateaus of benches/loop_sens.sp
-        set fields {-1 1}
-        set ends {120e-6 220e-6}
-        set model_slope [model_sensitivity steps $parameters $fields {120e-6 100e-6}]
-        set slope [transistor_sensitivity $fields $ends]
+        # The model runs the transistors' own plateaus, each from the end of the one before
+        set fields {}
+        set holds {}
+        set outputs {}
+        set t_previous 0.0
+        foreach plateau [transistor_plateaus] {
+            lassign $plateau level length t_end output
+            lappend fields $level
+            lappend holds [expr {$t_end - $t_previous}]
+            lappend outputs $output
+            set t_previous $t_end
+        }
+        set model_slope [model_sensitivity steps $parameters $fields $holds]
+        lassign [measure::line_fit $fields $outputs] slope intercept
         figure model_slope_v_g $model_slope
         figure transistor_slope_v_g $slope
         figure sens_diff_pct [expr {100.0 * ($model_slope / $slope - 1.0)}]

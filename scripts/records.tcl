@@ -65,17 +65,7 @@ proc record_linearity {parameters dir} {
     }
     set holds [lreplace [lrepeat [llength $fields] 100e-6] 0 0 300e-6]
     set stim [file join $dir linearity.pwl]
-    set channel [open $stim w]
-    puts $channel "# time_s field_g"
-    set t 0.0
-    set ends {}
-    foreach field $fields hold $holds {
-        puts $channel [format "%.9g %.9g" [expr {$t > 0 ? $t + 1e-6 : 0.0}] $field]
-        set t [expr {$t + $hold}]
-        puts $channel [format "%.9g %.9g" $t $field]
-        lappend ends $t
-    }
-    close $channel
+    set ends [model::write_plateaus $stim $fields $holds]
 
     set out [file join $dir linearity.record]
     dict set parameters stim $stim
@@ -107,15 +97,9 @@ proc record_linearity {parameters dir} {
 proc record_spectrum {parameters dir} {
     global chop_period
     set samples 32768
-    set settle 1e-3
-    set out [file join $dir spectrum.record]
     set tone [spectrum::on_bin 1e3 [expr {1.0 / $chop_period}] $samples]
-    dict set parameters tone_amp_g 1.0
-    dict set parameters tone_hz $tone
-    dict set parameters stop_s [expr {$settle + $samples * $chop_period}]
-    model::run $::vvp $parameters $out
-    set record [model::read_record $out]
-    set outputs [lrange [dict get $record vout] end-[expr {$samples - 1}] end]
+    set outputs [model::tone $::vvp $parameters [file join $dir spectrum.record] $tone $samples \
+        $chop_period]
     set table [file join $dir spectrum.txt]
     set channel [open $table w]
     puts $channel "vout"

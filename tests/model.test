@@ -446,5 +446,28 @@ test record-slots-fraction {a fractional record_div fails the run} -body {
     model::run $vvp {stop_s 2e-5 record_div 2.5} [file join $work fraction.txt]
 } -returnCodes error -match glob -result {*}
 
+# Plateau and tone helpers
+test plateaus-file {plateaus are written with 1 us steps and their ends returned} -body {
+    set path [file join $work plateaus.pwl]
+    set ends [model::write_plateaus $path {-1 2} {120e-6 100e-6}]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $ends [lrange $lines 1 end]
+} -result {{0.00012 0.00022} {{0 -1} {0.00012 -1} {0.000121 2} {0.00022 2}}}
+
+test plateaus-uneven {a field without its hold fails} -body {
+    model::write_plateaus [file join $work uneven.pwl] {-1 1} {100e-6}
+} -returnCodes error -match glob -result {model: plateaus need one hold*}
+
+test tone-periods {a tone returns samples period means after 1 ms, at 250 mV/G} -body {
+    set outputs [model::tone $vvp {} [file join $work tone.txt] 1e3 64 10e-6]
+    set peak 0.0
+    foreach value $outputs {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    list [llength $outputs] [expr {$peak > 0.24 && $peak < 0.251}]
+} -result {64 1}
+
 file delete -force $work
 cleanupTests
