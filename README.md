@@ -27,7 +27,9 @@ them extracted (capacitance only); every other block is its schematic with estim
 The SFDR and the model's own figures come from the real-number model, fed at each corner by block
 benches that the same run simulated at that corner. The figures come from a run of `.ci/run`
 (`make check`, which ends in `signoff run` on each configuration) on a clean clone of commit
-6534afa on 2026-12-23, which took 27.5 minutes on 8 cores. Later commits changed documents only.
+6534afa on 2026-12-23, which took 27.5 minutes on 8 cores. The same run on commit ae481a3, after
+the model scripts' plateau and tone runs were gathered in one place, took 26.3 minutes and gave
+every figure the same. Later commits changed documents only.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff,
 3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process corner.
 
