@@ -315,6 +315,82 @@ proc task_harmonics {} {
     }
 }
 
+# Field in gauss that a bridge offset ratio stands for at temperature temp_c: the bench
+# bridge's strips, dR/R0 = 2.5 % falling 0.3 %/C, Hk = 25 G, read through their exact law
+proc bridge_offset_gauss {ratio temp_c} {
+    set mr [expr {0.025 * (1.0 - 0.003 * ($temp_c - 27.0))}]
+    set sin_2t [expr {$ratio * (2.0 - $mr) / $mr}]
+    if {abs($sin_2t) >= 1.0} {
+        error "flip: a bridge offset ratio of $ratio is beyond the bridge's range"
+    }
+    return [expr {25.0 * sin(asin($sin_2t) / 2.0)}]
+}
+
+# Set and reset states of a flip run: FLIP starts low in the wrong state, then rises,
+# falls and rises again. ratio is the bench bridge's offset in V/V.
+proc task_flip {ratio} {
+    global chop_period target_slope env
+    if {![string is double -strict $ratio]} {
+        error "flip: bridge offset ratio '$ratio' is no number"
+    }
+    if {![info exists env(SIGNOFF_TEMP)] || ![string is double -strict $env(SIGNOFF_TEMP)]} {
+        error "flip: SIGNOFF_TEMP does not give the corner's temperature"
+    }
+    set columns [measure::read_columns [wave_file flip.txt]]
+    set times [dict get $columns time]
+    set vout [dict get $columns vout]
+    set flip [dict get $columns flip]
+    set t_end [lindex $times end]
+
+    # FLIP edges at half its high level
+    set level [expr {[tcl::mathfunc::max {*}$flip] / 2.0}]
+    set edges [measure::crossings $times $flip $level]
+    if {[lmap edge $edges {lindex $edge 1}] ne {rise fall rise}} {
+        error "flip: FLIP must rise, fall and rise once each, it gave '[lmap edge $edges {lindex $edge 1}]'"
+    }
+    lassign [lmap edge $edges {lindex $edge 0}] t_set t_reset t_set2
+
+    # settled output of each state over its last whole periods
+    # Each window ends 1 us before the next edge, ahead of the pulse and the swap.
+    set window_periods 4
+    set guard 1e-6
+    set bounds [list $t_set $t_reset $t_reset $t_set2 $t_set2 $t_end]
+    set states {}
+    foreach {t_from t_to} $bounds {
+        if {$t_to - $t_from < 2 * $window_periods * $chop_period} {
+            error "flip: a state of [expr {1e6 * ($t_to - $t_from)}] us is too short to settle and measure"
+        }
+        lappend states [measure::period_mean $times $vout [expr {$t_to - $guard}] $chop_period $window_periods]
+    }
+    set field [measure::period_mean $times [dict get $columns field] $t_end $chop_period $window_periods]
+
+    # readings in gauss, offsets in milligauss
+    lassign [lmap v $states {expr {$v / $target_slope}}] set1 reset set2
+    set set_mean [expr {($set1 + $set2) / 2.0}]
+    set expected [bridge_offset_gauss $ratio $env(SIGNOFF_TEMP)]
+    figure set_g $set_mean
+    figure reset_g $reset
+    figure set_err_mg [expr {1e3 * ($set_mean - $field - $expected)}]
+    figure reset_err_mg [expr {1e3 * ($reset - $field + $expected)}]
+    figure flip_offset_mg [expr {1e3 * (($set_mean + $reset) / 2.0 - $field)}]
+    figure set_repeat_mg [expr {1e3 * ($set2 - $set1)}]
+    figure bridge_offset_g [expr {($set_mean - $reset) / 2.0}]
+    figure offset_readback_pct [expr {100.0 * (($set_mean - $reset) / 2.0 / $expected - 1.0)}]
+
+    # settling to within 2 mG of each state's settled value
+    set band [expr {2e-3 * $target_slope}]
+    set recover [measure::settle_time $times $vout $t_set [expr {$t_reset - $guard}] $chop_period [lindex $states 0] $band]
+    set settle_reset [measure::settle_time $times $vout $t_reset [expr {$t_set2 - $guard}] $chop_period [lindex $states 1] $band]
+    set settle_set [measure::settle_time $times $vout $t_set2 $t_end $chop_period [lindex $states 2] $band]
+    figure start_recover_us [expr {1e6 * $recover}]
+    figure settle_reset_us [expr {1e6 * $settle_reset}]
+    figure settle_set_us [expr {1e6 * $settle_set}]
+    figure flip_settle_us [expr {1e6 * max($settle_reset, $settle_set)}]
+
+    # strap current held in the wrong state before the set, at 1 mA/G
+    figure wrong_state_ma [expr {[measure::period_mean $times $vout [expr {$t_set - $guard}] $chop_period $window_periods] / $target_slope}]
+}
+
 # Tasks separated by "+"
 set run_dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
 set tasks {}

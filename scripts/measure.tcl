@@ -5,7 +5,7 @@ package provide demflux::measure 1.0
 
 namespace eval ::measure {
     namespace export read_columns period_mean plateaus line_fit nonlinearity step_bandwidth \
-        loop_records loop_gain loop_margin crossings harmonic tone_response falls_to
+        loop_records loop_gain loop_margin crossings harmonic tone_response falls_to settle_time
 }
 
 # Read a whitespace table with one header line of names
@@ -493,4 +493,30 @@ proc ::measure::falls_to {freqs gains level} {
         }
     }
     return ""
+}
+
+# Time from t_start until the one-period running mean stays within band of settled,
+# up to t_end. The mean is read on a grid of a twentieth of a period, its window wholly
+# after t_start, so the answer is at least one period. A mean still outside the band at
+# t_end gives t_end - t_start.
+proc ::measure::settle_time {times values t_start t_end period settled band} {
+    check_wave $times $values
+    if {$period <= 0 || $band <= 0} {
+        error "measure: period $period and band $band must be positive"
+    }
+    if {$t_start < [lindex $times 0] || $t_end > [lindex $times end] || $t_end - $t_start < $period} {
+        error "measure: settling window $t_start to $t_end does not fit the record"
+    }
+    set cumulative [cumulative_integral $times $values]
+    set grid [expr {$period / 20.0}]
+    set last_out [expr {$t_start + $period}]
+    for {set t [expr {$t_start + $period}]} {$t <= $t_end + 1e-6 * $grid} {set t [expr {$t + $grid}]} {
+        set t [expr {min($t, $t_end)}]
+        set mean [expr {([cumulative_at $times $cumulative $values $t] \
+            - [cumulative_at $times $cumulative $values [expr {$t - $period}]]) / $period}]
+        if {abs($mean - $settled) > $band} {
+            set last_out $t
+        }
+    }
+    return [expr {$last_out - $t_start}]
 }

@@ -380,5 +380,120 @@ test harmonics-short {a record under three periods fails} -body {
     post harmonics
 } -returnCodes error -match glob -result {*shorter than*}
 
+
+# Flip run: wrong state until 100 us, then set, reset at 350 us, set again at 470 us.
+# Each state settles exponentially onto field + m h_off + its own error, under ripple.
+proc flip_level {t} {
+    expr {($t >= 100e-6 && $t < 350e-6) || $t >= 470e-6 ? 3.3 : 0.0}
+}
+
+proc write_flip {h_off errors taus} {
+    lassign $errors e_set1 e_reset e_set2
+    lassign $taus tau_set1 tau_reset tau_set2
+    set field 2.0
+    set rows {}
+    for {set k 0} {$k <= 59000} {incr k} {
+        set t [expr {$k * 10e-9}]
+        if {$t < 100e-6} {
+            set g -4.3
+        } elseif {$t < 350e-6} {
+            set g [expr {$field + $h_off + $e_set1 + (-4.3 - $field - $h_off - $e_set1) * exp(-($t - 100e-6) / $tau_set1)}]
+        } elseif {$t < 470e-6} {
+            set start [expr {-($field + $h_off + $e_set1)}]
+            set final [expr {$field - $h_off + $e_reset}]
+            set g [expr {$final + ($start - $final) * exp(-($t - 350e-6) / $tau_reset)}]
+        } else {
+            set start [expr {-($field - $h_off + $e_reset)}]
+            set final [expr {$field + $h_off + $e_set2}]
+            set g [expr {$final + ($start - $final) * exp(-($t - 470e-6) / $tau_set2)}]
+        }
+        set vout [expr {0.25 * $g + 0.4e-3 * [triangle $t]}]
+        lappend rows "$t [flip_level $t] $field $vout"
+    }
+    write_table flip.txt "time flip field vout" $rows
+}
+
+# Settling of a one-period running mean of an exponential of height a to a band
+proc exp_settle {a tau band} {
+    set period 10e-6
+    expr {$tau * log(abs($a) * $tau * (exp($period / $tau) - 1.0) / ($period * $band))}
+}
+
+set env(SIGNOFF_TEMP) 27
+
+test flip-known {offsets, readback and settling of a known flip run at 27 C} -body {
+    write_flip 0.9882725 {5e-3 -3e-3 5.4e-3} {6e-6 5e-6 7e-6}
+    set f [post flip 1e-3]
+    set band 2e-3
+    set recover [exp_settle [expr {-4.3 - 2.0 - 0.9882725 - 5e-3}] 6e-6 $band]
+    set reset [exp_settle [expr {-2 * 2.0 - 5e-3 - 3e-3}] 5e-6 $band]
+    set set2 [exp_settle [expr {2 * 2.0 + 5.4e-3 + 3e-3}] 7e-6 $band]
+    list [near [dict get $f set_err_mg] 5.2 0.05] \
+        [near [dict get $f reset_err_mg] -3.0 0.05] \
+        [near [dict get $f flip_offset_mg] 1.1 0.05] \
+        [near [dict get $f set_repeat_mg] 0.4 0.05] \
+        [near [dict get $f offset_readback_pct] [expr {100 * 4.1e-3 / 0.9882725}] 0.02] \
+        [near [dict get $f start_recover_us] [expr {1e6 * $recover}] 0.6] \
+        [near [dict get $f settle_reset_us] [expr {1e6 * $reset}] 0.6] \
+        [near [dict get $f flip_settle_us] [expr {1e6 * $set2}] 0.6] \
+        [near [dict get $f wrong_state_ma] -4.3 0.01]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test flip-worst-settle-reset {a slower reset state sets flip_settle_us} -body {
+    write_flip 0.9882725 {0 0 0} {6e-6 8e-6 5e-6}
+    set f [post flip 1e-3]
+    list [near [dict get $f flip_settle_us] [dict get $f settle_reset_us] 1e-9] \
+        [expr {[dict get $f settle_reset_us] > [dict get $f settle_set_us] + 10}]
+} -result {1 1}
+
+test flip-worst-settle-set {a slower second set state sets flip_settle_us} -body {
+    write_flip 0.9882725 {0 0 0} {6e-6 5e-6 8e-6}
+    set f [post flip 1e-3]
+    list [near [dict get $f flip_settle_us] [dict get $f settle_set_us] 1e-9] \
+        [expr {[dict get $f settle_set_us] > [dict get $f settle_reset_us] + 10}]
+} -result {1 1}
+
+test flip-readback-cold {the same offset ratio stands for 0.8206 G at -40 C} -body {
+    set env(SIGNOFF_TEMP) -40
+    write_flip 0.8205816 {0 0 0} {6e-6 5e-6 5e-6}
+    set f [post flip 1e-3]
+    set env(SIGNOFF_TEMP) 27
+    list [near [dict get $f offset_readback_pct] 0.0 0.01] [near [dict get $f bridge_offset_g] 0.8205816 1e-5]
+} -result {1 1}
+
+test flip-unsettled {a state still moving at its end reads its whole length} -body {
+    write_flip 0.9882725 {0 0 0} {6e-6 60e-6 5e-6}
+    set f [post flip 1e-3]
+    near [dict get $f settle_reset_us] 119.0 0.6
+} -result 1
+
+test flip-no-temperature {a run without the corner's temperature fails} -body {
+    write_flip 0.9882725 {0 0 0} {6e-6 5e-6 5e-6}
+    unset env(SIGNOFF_TEMP)
+    set code [catch {post flip 1e-3}]
+    set env(SIGNOFF_TEMP) 27
+    set code
+} -result 1
+
+test flip-edges-wrong {a FLIP that rises once only fails} -body {
+    set rows {}
+    for {set k 0} {$k <= 5000} {incr k} {
+        set t [expr {$k * 100e-9}]
+        lappend rows "$t [expr {$t > 100e-6 ? 3.3 : 0.0}] 2.0 0.5"
+    }
+    write_table flip.txt "time flip field vout" $rows
+    catch {post flip 1e-3}
+} -result 1
+
+test flip-garbled {a garbled line fails} -body {
+    write_table flip.txt "time flip field vout" {"0 0 2 0.5" "1e-6 0 2 x" "2e-6 0 2 0.5"}
+    catch {post flip 1e-3}
+} -result 1
+
+test flip-missing {no waveform file fails} -body {
+    file delete [file join $work flip.txt]
+    catch {post flip 1e-3}
+} -result 1
+
 file delete -force $work
 cleanupTests

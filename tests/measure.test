@@ -279,4 +279,28 @@ test falls-to-low-start {a response that starts below the level fails} -body {
     measure::falls_to {1e3 1e4} {-4.0 -5.0} -3.0
 } -returnCodes error -match glob -result {*starts at or below*}
 
+
+# settle_time
+test settle-time-exponential {one-period mean of a 1 V, 5 us exponential enters 1 mV} -body {
+    lassign [make_wave 100e-6 20000 {expr {2.0 - exp(-$t / 5e-6)}}] times values
+    set expected [expr {5e-6 * log(5e-6 * (exp(2.0) - 1.0) / (10e-6 * 1e-3))}]
+    near [measure::settle_time $times $values 0.0 100e-6 10e-6 2.0 1e-3] $expected 0.5e-6
+} -result 1
+
+test settle-time-slower {a time constant twice as long settles about twice as late} -body {
+    lassign [make_wave 100e-6 20000 {expr {2.0 - exp(-$t / 10e-6)}}] times values
+    set expected [expr {10e-6 * log(10e-6 * (exp(1.0) - 1.0) / (10e-6 * 1e-3))}]
+    near [measure::settle_time $times $values 0.0 100e-6 10e-6 2.0 1e-3] $expected 0.5e-6
+} -result 1
+
+test settle-time-never {a wave outside the band at the end reads the whole window} -body {
+    lassign [make_wave 100e-6 2000 {expr {$t * 1e3}}] times values
+    near [measure::settle_time $times $values 10e-6 90e-6 10e-6 0.0 1e-3] 80e-6 1e-9
+} -result 1
+
+test settle-time-outside {a window past the record fails} -body {
+    lassign [make_wave 100e-6 2000 {expr {1.0}}] times values
+    measure::settle_time $times $values 50e-6 120e-6 10e-6 1.0 1e-3
+} -returnCodes error -match glob -result {*does not fit*}
+
 cleanupTests
