@@ -26,7 +26,7 @@ Cpad_p bridge_p 0 2p
 Cpad_n bridge_n 0 2p
 
 * bridge, strap and sense resistor; pads and wiring load each strap end
-Nbridge exc 0 bridge_p bridge_n strp sense_p hext amr
+Nbridge exc 0 bridge_p bridge_n strp sense_p hext srp 0 amr
 .model amr amr_bridge voff={bridge_offset}
 Rsense sense_p strn 250
 Cstrp strp 0 {cstrap}

@@ -35,6 +35,9 @@ proc run_bridge {name netlist control {model_params ""}} {
     if {[regexp -nocase -line {^\s*error} $log]} {
         error "ngspice reported an error on $name: $log"
     }
+    if {[regexp -nocase -line {out of bounds} $log]} {
+        error "ngspice refused a parameter on $name: $log"
+    }
     set figures [dict create]
     foreach {- key value} [regexp -all -inline -line {^figure_(\w+)[ \t]*=[ \t]*(\S+)} $log] {
         dict set figures $key $value
@@ -52,7 +55,7 @@ proc bridge_netlist {vexc field strap_ma} {
         "Vh hext 0 $field" \
         "Is 0 sp dc [expr {$strap_ma * 1e-3}]" \
         "Rret sn 0 1" \
-        "Nb exc 0 outp outn sp sn hext amr"] \n]
+        "Nb exc 0 outp outn sp sn hext srp 0 amr"] \n]
 }
 
 proc near {value expected tolerance} {
@@ -116,7 +119,7 @@ test strap-resistance {10 Ohm at DC between SP and SN} -body {
 } -result 1
 
 test strap-inductance {20 nH: |Z| of 16.06 Ohm at 100 MHz} -body {
-    set netlist "Vexc exc 0 3.3\nVh hext 0 0\nIs 0 sp dc 0 ac 1\nRret sn 0 0\nNb exc 0 outp outn sp sn hext amr"
+    set netlist "Vexc exc 0 3.3\nVh hext 0 0\nIs 0 sp dc 0 ac 1\nRret sn 0 0\nNb exc 0 outp outn sp sn hext srp 0 amr"
     set control "ac lin 1 100meg 100meg\nlet z = mag(v(sp) - v(sn))\necho figure_z = \$&z"
     near [dict get [run_bridge strap_l $netlist $control] z] 16.06 0.02
 } -result 1
@@ -128,9 +131,141 @@ test clamp {beyond Hk the output stays finite and saturates} -body {
 } -result 1
 
 test noise {strip thermal noise, about 4.04 nV/rtHz differential at 27 C} -body {
-    set netlist "Vexc exc 0 3.3\nVh hext 0 0 ac 1\nRret sn 0 1\nNb exc 0 outp outn sp sn hext amr\nRload outp outn 1e12"
+    set netlist "Vexc exc 0 3.3\nVh hext 0 0 ac 1\nRret sn 0 1\nNb exc 0 outp outn sp sn hext srp 0 amr\nRload outp outn 1e12"
     set control "noise v(outp,outn) Vh dec 1 1k 10k\nsetplot noise1\nlet en = onoise_spectrum\[0\] * 1e9\necho figure_en = \$&en"
     near [dict get [run_bridge noise $netlist $control] en] 4.04 0.05
+} -result 1
+
+# Excitation, field and set/reset drive, as a netlist
+proc flip_netlist {field sr_source} {
+    return [join [list \
+        "Vexc exc 0 3.3" \
+        "Vh hext 0 $field" \
+        "Rret sn 0 1" \
+        "Isr 0 srp $sr_source" \
+        "Nb exc 0 outp outn sp sn hext srp 0 amr"] \n]
+}
+
+# Output at 0.5 G and magnetization around a 1 us set/reset pulse
+proc flip_run {name m0 amps} {
+    set control [join [list \
+        "save outp outn @nb\[mag\]" \
+        "tran 5n 4u 0 10n" \
+        "let d = (v(outp) - v(outn)) * 1e3" \
+        "let magnet = @nb\[mag\]" \
+        "meas tran before find d at=0.9u" \
+        "meas tran after find d at=3.9u" \
+        "meas tran mag_end find magnet at=3.9u" \
+        "meas tran mag_low min magnet from=1u to=2.1u" \
+        "meas tran mag_high max magnet from=1u to=2.1u" \
+        "echo figure_before = \$&before" \
+        "echo figure_after = \$&after" \
+        "echo figure_mag_end = \$&mag_end" \
+        "echo figure_mag_low = \$&mag_low" \
+        "echo figure_mag_high = \$&mag_high"] \n]
+    run_bridge $name [flip_netlist 0.5 "pulse(0 $amps 1u 20n 20n 1u 10u)"] $control m0=$m0
+}
+
+# Slope in mV/V/G and magnetization from an operating point
+proc state_at_dc {name model_params} {
+    set control [join [list \
+        "op" \
+        "let magnet = @nb\[mag\]" \
+        "echo figure_mag = \$&magnet" \
+        "dc Vh -0.1 0.1 0.1" \
+        "let d = v(outp) - v(outn)" \
+        "let s = (d\[2\] - d\[0\]) / 0.2 / 3.3 * 1e3" \
+        "echo figure_slope = \$&s"] \n]
+    run_bridge $name [bridge_netlist 3.3 0 0] $control $model_params
+}
+
+test flip-set {+0.45 A for 1 us sets a reset bridge} -body {
+    set run [flip_run flip_set -1 0.45]
+    list [near [dict get $run before] -1.671 0.01] [near [dict get $run after] 1.671 0.01] \
+        [near [dict get $run mag_end] 1.0 1e-3]
+} -result {1 1 1}
+
+test flip-reset {-0.45 A for 1 us resets a set bridge} -body {
+    set run [flip_run flip_reset 1 -0.45]
+    list [near [dict get $run before] 1.671 0.01] [near [dict get $run after] -1.671 0.01] \
+        [near [dict get $run mag_end] -1.0 1e-3]
+} -result {1 1 1}
+
+test hold-reset {+0.35 A for 1 us pulls a reset bridge to -0.737 and no further} -body {
+    set run [flip_run hold_reset -1 0.35]
+    list [near [dict get $run mag_high] -0.737 0.01] [near [dict get $run after] -1.671 0.01] \
+        [near [dict get $run mag_end] -1.0 1e-3]
+} -result {1 1 1}
+
+test hold-set {-0.35 A for 1 us pulls a set bridge to 0.737 and no further} -body {
+    set run [flip_run hold_set 1 -0.35]
+    list [near [dict get $run mag_low] 0.737 0.01] [near [dict get $run after] 1.671 0.01] \
+        [near [dict get $run mag_end] 1.0 1e-3]
+} -result {1 1 1}
+
+test flip-offset {the field response changes sign with m, the voff_ratio offset does not} -body {
+    set control "op\nlet d = (v(outp) - v(outn)) * 1e3\necho figure_d = \$&d"
+    set set_state [dict get [run_bridge offset_set [bridge_netlist 3.3 0.5 0] $control "voff_ratio=1e-3 m0=1"] d]
+    set reset_state [dict get [run_bridge offset_reset [bridge_netlist 3.3 0.5 0] $control "voff_ratio=1e-3 m0=-1"] d]
+    list [near $set_state 4.971 0.01] [near $reset_state 1.629 0.01] \
+        [near [expr {($set_state + $reset_state) / 2.0}] 3.3 1e-4]
+} -result {1 1 1}
+
+test dc-state {an operating point finds m = m0 in both states} -body {
+    set set_state [state_at_dc dc_set m0=1]
+    set reset_state [state_at_dc dc_reset m0=-1]
+    list [near [dict get $set_state mag] 1.0 1e-9] [near [dict get $set_state slope] 1.013 0.003] \
+        [near [dict get $reset_state mag] -1.0 1e-9] [near [dict get $reset_state slope] -1.013 0.003]
+} -result {1 1 1 1}
+
+test uic-state {a start from zero with uic finds m = m0 in both states} -body {
+    set control [join [list \
+        "save outp outn @nb\[mag\]" \
+        "tran 10n 1u uic" \
+        "let d = (v(outp) - v(outn)) * 1e3" \
+        "let magnet = @nb\[mag\]" \
+        "meas tran d_end find d at=0.9u" \
+        "meas tran mag_low min magnet" \
+        "meas tran mag_high max magnet" \
+        "echo figure_d = \$&d_end" \
+        "echo figure_mag_low = \$&mag_low" \
+        "echo figure_mag_high = \$&mag_high"] \n]
+    set result {}
+    foreach {name m0 sign} {uic_set 1 1.0 uic_reset -1 -1.0} {
+        set run [run_bridge $name [flip_netlist 0.5 "dc 0"] $control m0=$m0]
+        lappend result [near [dict get $run d] [expr {$sign * 1.671}] 0.01] \
+            [near [dict get $run mag_low] $sign 1e-9] [near [dict get $run mag_high] $sign 1e-9]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test asymmetry {m_asym scales the set state's slope and leaves the reset state's} -body {
+    set result {}
+    foreach {asym expected} {0.2 1.2156 -0.2 0.8104} {
+        set set_state [state_at_dc asym_set_$asym "m_asym=$asym m0=1"]
+        set reset_state [state_at_dc asym_reset_$asym "m_asym=$asym m0=-1"]
+        lappend result [near [dict get $set_state slope] $expected 0.003] \
+            [near [dict get $reset_state slope] -1.013 0.003]
+    }
+    set result
+} -result {1 1 1 1}
+
+test m0-refused {m0 other than +1 or -1 fails the run} -body {
+    state_at_dc m0_half m0=0.5
+} -returnCodes error -match glob -result {*m0 is out of bounds*}
+
+test sr-resistance {2.5 Ohm at DC between SRP and SRN} -body {
+    set control "op\nlet r = v(srp) / 10e-3\necho figure_r = \$&r"
+    near [dict get [run_bridge sr_r [flip_netlist 0 "dc 10m"] $control] r] 2.5 1e-6
+} -result 1
+
+test sr-inductance {10 nH from V - R I on a 1e6 A/s ramp} -body {
+    set control [join [list \
+        "tran 1n 100n 0 1n" \
+        "let l = (v(srp) - 2.5 * 1e6 * time) / 1e6 * 1e9" \
+        "meas tran l_mid find l at=50n" \
+        "echo figure_l = \$&l_mid"] \n]
+    near [dict get [run_bridge sr_l [flip_netlist 0 "pwl(0 0 100n 0.1)"] $control] l] 10.0 0.2
 } -result 1
 
 file delete -force $work
