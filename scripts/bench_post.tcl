@@ -315,6 +315,126 @@ proc task_harmonics {} {
     }
 }
 
+# Set and reset pulses, one for each FLIP edge, with the output stage's switching
+# A gate counts as off below 0.3 V of gate-source drive, 0.15 V under the hv
+# devices' lowest threshold (0.45 V at 100 nA/um, ff at 85 C), where each output
+# device carries under 0.1 mA at full drain voltage. The crowbar charge is taken over
+# the first microsecond of each edge, long after both gates have switched.
+proc task_pulse {} {
+    set columns [measure::read_columns [wave_file sr_pulse.txt]]
+    foreach name {flip vsupply isr vgsn vsgp ip in} {
+        if {![dict exists $columns $name]} {
+            error "pulse: sr_pulse.txt has no column $name"
+        }
+    }
+    set times [dict get $columns time]
+    set currents [dict get $columns isr]
+    set off_level 0.3
+    set pulse_level 0.5
+    set edge_span 1e-6
+
+    # find the FLIP edges
+    set level [expr {[lindex [dict get $columns vsupply] end] / 2.0}]
+    set edges [measure::crossings $times [dict get $columns flip] $level]
+    set kinds [lmap edge $edges {lindex $edge 1}]
+    if {"rise" ni $kinds || "fall" ni $kinds} {
+        error "pulse: FLIP needs a rising and a falling edge, found [llength $edges] edges"
+    }
+
+    # crowbar current, the lesser of the two output channel currents
+    set crowbar {}
+    foreach p [dict get $columns ip] n [dict get $columns in] {
+        lappend crowbar [expr {min(abs($p), abs($n))}]
+    }
+
+    set figures [dict create]
+    foreach edge $edges next [lrange $edges 1 end] {
+        lassign $edge t_edge direction
+        set t_next [expr {$next eq "" ? [lindex $times end] : [lindex $next 0]}]
+        if {$direction eq "rise"} {
+            set kind set
+            set sign 1.0
+            set going_off vgsn
+            set going_on vsgp
+        } else {
+            set kind reset
+            set sign -1.0
+            set going_off vsgp
+            set going_on vgsn
+        }
+
+        # peak in the pulse's own direction, then the largest current against it
+        set peak -Inf
+        set t_peak $t_edge
+        foreach t $times i $currents {
+            if {$t >= $t_edge && $t <= $t_next && $sign * $i > $peak} {
+                set peak [expr {$sign * $i}]
+                set t_peak $t
+            }
+        }
+        set reverse 0.0
+        foreach t $times i $currents {
+            if {$t >= $t_peak && $t <= $t_next} {
+                set reverse [expr {max($reverse, -$sign * $i)}]
+            }
+        }
+        set above [pulse_time_above $times $currents $sign $pulse_level $t_edge $t_next]
+
+        # dead time from the one gate's turn-off to the other's turn-on
+        set t_off [pulse_first_crossing $times [dict get $columns $going_off] $off_level fall $t_edge $t_next]
+        set t_on [pulse_first_crossing $times [dict get $columns $going_on] $off_level rise $t_edge $t_next]
+        set charge [measure::integral $times $crowbar $t_edge [expr {min($t_edge + $edge_span, $t_next)}]]
+
+        dict lappend figures peak_$kind $peak
+        dict lappend figures above_$kind $above
+        dict lappend figures reverse_$kind $reverse
+        dict lappend figures dead_$kind [expr {$t_on - $t_off}]
+        dict lappend figures crowbar_$kind $charge
+    }
+
+    # each edge kind, then the worse of the two
+    foreach {name scale unit worst} {peak 1.0 a min above 1e6 us min reverse 1e3 ma max \
+            dead 1e9 ns min crowbar 1e9 nc max} {
+        set both {}
+        foreach kind {set reset} {
+            set value [tcl::mathfunc::$worst {*}[dict get $figures ${name}_$kind]]
+            figure ${name}_${kind}_$unit [expr {$scale * $value}]
+            lappend both $value
+        }
+        figure ${name}_$unit [expr {$scale * [tcl::mathfunc::$worst {*}$both]}]
+    }
+}
+
+# Time a signed wave spends beyond a level within a window
+proc pulse_time_above {times values sign level t_start t_end} {
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t0 < $t_start || $t1 > $t_end || $t1 <= $t0} {
+            continue
+        }
+        set a [expr {$sign * $v0 - $level}]
+        set b [expr {$sign * $v1 - $level}]
+        if {$a >= 0 && $b >= 0} {
+            set total [expr {$total + $t1 - $t0}]
+        } elseif {$a > 0 || $b > 0} {
+            set total [expr {$total + ($t1 - $t0) * max($a, $b) / abs($b - $a)}]
+        }
+    }
+    return $total
+}
+
+# First crossing of a level in one direction within a window
+proc pulse_first_crossing {times values level direction t_start t_end} {
+    foreach crossing [measure::crossings $times $values $level] {
+        lassign $crossing t kind
+        if {$kind eq $direction && $t > $t_start && $t < $t_end} {
+            return $t
+        }
+    }
+    error "pulse: a gate never turns [expr {$direction eq "rise" ? "on" : "off"}] between [format %.4g $t_start] and [format %.4g $t_end] s"
+}
+
 # Tasks separated by "+"
 set run_dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
 set tasks {}

@@ -380,5 +380,137 @@ test harmonics-short {a record under three periods fails} -body {
     post harmonics
 } -returnCodes error -match glob -result {*shorter than*}
 
+# Set/reset pulses: FLIP edges at 2 us and 22 us; each edge takes a dict of peak (A),
+# tau (s), dead time (s), crowbar bump (A, over 2 ns, so 1 ns times it in charge) and
+# reverse bump (A) after the pulse. Gate ramps cross 0.3 V exactly at their set times.
+proc gate_ramp {t t_cross direction} {
+    set fraction [expr {$direction eq "rise" ? ($t - $t_cross + 1e-9) / 11e-9 : ($t_cross + 1e-9 - $t) / 11e-9}]
+    expr {3.3 * max(0.0, min(1.0, $fraction))}
+}
+
+proc triangle_bump {t centre height} {
+    expr {$height * max(0.0, 1.0 - abs($t - $centre) / 1e-9)}
+}
+
+proc sine_bump {t start height} {
+    expr {$t > $start && $t < $start + 2e-6 ? $height * sin(acos(-1.0) * ($t - $start) / 2e-6) : 0.0}
+}
+
+# Write both pulses; a column named in stuck stays at zero
+proc write_pulse {set_edge reset_edge {columns "time flip vsupply isr vgsn vsgp ip in"} {stuck ""}} {
+    set starts {2e-6 22e-6}
+    set grid {}
+    for {set k 0} {$k <= 4200} {incr k} {
+        set t [expr {$k * 10e-9}]
+        if {($t < 2e-6 || $t > 2.2e-6) && ($t < 22e-6 || $t > 22.2e-6)} {
+            lappend grid $t
+        }
+    }
+    foreach start $starts {
+        for {set k 0} {$k <= 4000} {incr k} {
+            lappend grid [expr {$start + $k * 0.05e-9}]
+        }
+    }
+    set grid [lsort -real $grid]
+
+    # gate crossings 30 ns after each FLIP start, then the dead time
+    set off_set [expr {2e-6 + 30e-9}]
+    set on_set [expr {$off_set + [dict get $set_edge dead]}]
+    set off_reset [expr {22e-6 + 30e-9}]
+    set on_reset [expr {$off_reset + [dict get $reset_edge dead]}]
+
+    set rows {}
+    foreach t $grid {
+        set flip [expr {3.3 * max(0.0, min(1.0, $t < 12e-6 ? ($t - 2e-6) / 10e-9 : (22.01e-6 - $t) / 10e-9))}]
+        set set_pulse [expr {$t >= $on_set ? [dict get $set_edge peak] * exp(-($t - $on_set) / [dict get $set_edge tau]) : 0.0}]
+        set reset_pulse [expr {$t >= $on_reset ? [dict get $reset_edge peak] * exp(-($t - $on_reset) / [dict get $reset_edge tau]) : 0.0}]
+        set isr [expr {$set_pulse - $reset_pulse - [sine_bump $t 12e-6 [dict get $set_edge reverse]] \
+            + [sine_bump $t 32e-6 [dict get $reset_edge reverse]]}]
+        if {$t < 12e-6} {
+            set vgsn [gate_ramp $t $off_set fall]
+            set vsgp [gate_ramp $t $on_set rise]
+        } else {
+            set vgsn [gate_ramp $t $on_reset rise]
+            set vsgp [gate_ramp $t $off_reset fall]
+        }
+        if {$stuck ne ""} {
+            set $stuck 0.0
+        }
+        set both [expr {[triangle_bump $t $on_set [dict get $set_edge crowbar]] \
+            + [triangle_bump $t $on_reset [dict get $reset_edge crowbar]]}]
+        set ip [expr {-($t < 12e-6 ? $set_pulse : 0.0) - $both}]
+        set in [expr {($t < 12e-6 ? 0.0 : $reset_pulse) + $both}]
+        set row {}
+        foreach name $columns {
+            lappend row [dict get [dict create time $t flip $flip vsupply 3.3 isr $isr vgsn $vgsn \
+                vsgp $vsgp ip $ip in $in] $name]
+        }
+        lappend rows $row
+    }
+    write_table sr_pulse.txt $columns $rows
+}
+
+test pulse-set-worse {every figure's worse edge is the set} -body {
+    write_pulse {peak 0.7 tau 1e-6 dead 3e-9 crowbar 0.06 reverse 0.015} \
+        {peak 0.9 tau 1e-6 dead 7e-9 crowbar 0.02 reverse 0.005}
+    set figures [post pulse]
+    list [near [dict get $figures peak_a] 0.7 1e-4] [near [dict get $figures peak_reset_a] 0.9 1e-4] \
+        [near [dict get $figures above_us] [expr {log(1.4)}] 1e-3] \
+        [near [dict get $figures above_reset_us] [expr {log(1.8)}] 1e-3] \
+        [near [dict get $figures reverse_ma] 15.0 0.05] [near [dict get $figures reverse_reset_ma] 5.0 0.05] \
+        [near [dict get $figures dead_ns] 3.0 0.01] [near [dict get $figures dead_reset_ns] 7.0 0.01] \
+        [near [dict get $figures crowbar_nc] 0.06 1e-4] [near [dict get $figures crowbar_reset_nc] 0.02 1e-4]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test pulse-reset-worse {every figure's worse edge is the reset} -body {
+    write_pulse {peak 0.9 tau 1e-6 dead 7e-9 crowbar 0.02 reverse 0.005} \
+        {peak 0.7 tau 1e-6 dead 3e-9 crowbar 0.06 reverse 0.015}
+    set figures [post pulse]
+    list [near [dict get $figures peak_a] 0.7 1e-4] [near [dict get $figures peak_set_a] 0.9 1e-4] \
+        [near [dict get $figures above_us] [expr {log(1.4)}] 1e-3] \
+        [near [dict get $figures above_set_us] [expr {log(1.8)}] 1e-3] \
+        [near [dict get $figures reverse_ma] 15.0 0.05] [near [dict get $figures reverse_set_ma] 5.0 0.05] \
+        [near [dict get $figures dead_ns] 3.0 0.01] [near [dict get $figures dead_set_ns] 7.0 0.01] \
+        [near [dict get $figures crowbar_nc] 0.06 1e-4] [near [dict get $figures crowbar_set_nc] 0.02 1e-4]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test pulse-clean {no reverse current reads zero, an overlap reads a negative dead time} -body {
+    write_pulse {peak 0.9 tau 2e-6 dead -4e-9 crowbar 0.0 reverse 0.0} \
+        {peak 0.9 tau 2e-6 dead 5e-9 crowbar 0.0 reverse 0.0}
+    set figures [post pulse]
+    list [dict get $figures reverse_ma] [near [dict get $figures dead_set_ns] -4.0 0.01] \
+        [near [dict get $figures dead_ns] -4.0 0.01] [dict get $figures crowbar_nc] \
+        [near [dict get $figures above_us] [expr {2.0 * log(1.8)}] 1e-3]
+} -result {0 1 1 0 1}
+
+test pulse-missing {no waveform file fails} -body {
+    file delete [file join $work sr_pulse.txt]
+    post pulse
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test pulse-garbled {a garbled line fails} -body {
+    write_table sr_pulse.txt "time flip vsupply isr vgsn vsgp ip in" \
+        {"0 0 3.3 0 3.3 0 0 0" "1e-6 3.3 3.3 nan? 0 3.3 0 0" "2e-6 0 3.3 0 3.3 0 0 0"}
+    post pulse
+} -returnCodes error -match glob -result {*no number*}
+
+test pulse-missing-column {a file without the channel currents fails} -body {
+    write_pulse {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} \
+        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} "time flip vsupply isr vgsn vsgp"
+    post pulse
+} -returnCodes error -match glob -result {*no column ip*}
+
+test pulse-one-edge {FLIP that never falls fails} -body {
+    write_table sr_pulse.txt "time flip vsupply isr vgsn vsgp ip in" \
+        {"0 0 3.3 0 3.3 0 0 0" "1e-6 3.3 3.3 0 0 3.3 0 0" "2e-6 3.3 3.3 0 0 3.3 0 0"}
+    post pulse
+} -returnCodes error -match glob -result {*rising and a falling edge*}
+
+test pulse-stuck-gate {a PMOS gate that never turns on fails} -body {
+    write_pulse {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} \
+        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} "time flip vsupply isr vgsn vsgp ip in" vsgp
+    post pulse
+} -returnCodes error -match glob -result {*never turns on*}
+
 file delete -force $work
 cleanupTests

@@ -1,0 +1,77 @@
+Demflux set/reset pulse into the bench strap
+.include ip/sr_driver.spice
+
+* feed the logic supply, and the pulse supply through its bench network
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vsr SUP 0 {vdd}
+Rsr SUP SUPL 0.2
+Lsr SUPL VSR 5n
+Cres VSR 0 4.7u
+
+* set a few us in, reset once the set pulse has died away
+Vflip FLIPS 0 dc 0 PULSE(0 {vdd} 2u 10n 10n 20u 100u)
+Rflip FLIPS FLIP 1k
+
+Xdrv FLIP SRO VSR VDD VSS sr_driver
+
+* strap through the series capacitor, SRN at ground
+Csr SRO SRP 1u
+Rstrap SRP SRM 2.5
+Lstrap SRM SRN 10n
+Vstrap SRN 0 0
+
+* force a known current for the on resistance, off during the transient
+Iforce SRO 0 dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(flips) v(vdd) v(vsr) v(sro) v(xdrv.gp) v(xdrv.gn) i(vstrap) i(vsr) i(vdd)
+save @n.xdrv.xmp.nsg13_hv_pmos[ids] @n.xdrv.xmn.nsg13_hv_nmos[ids]
+
+* quiescent current with FLIP held low
+op
+let iq_low = -i(vdd) - i(vsr)
+let iq_low_na = iq_low*1e9
+echo "iq_low_na = $&iq_low_na"
+
+* both edges and their pulses
+tran 0.5n 42u
+let flip = v(flips)
+let vsupply = v(vdd)
+let isr = i(vstrap)
+let vgsn = v(xdrv.gn)
+let vsgp = v(vsr) - v(xdrv.gp)
+let ip = @n.xdrv.xmp.nsg13_hv_pmos[ids]
+let in = @n.xdrv.xmn.nsg13_hv_nmos[ids]
+wrdata sr_pulse.txt flip vsupply isr vgsn vsgp ip in
+
+* reservoir droop during the set pulse
+meas tran vsr_min min v(vsr) from=2u to=22u
+let vdd_rest = v(vsr)[0]
+let droop_v = vdd_rest - vsr_min
+echo "droop_v = $&droop_v"
+
+* hold FLIP high, then 0.1 A out of SRO through the PMOS
+let high = v(vdd)[0]
+alter vflip dc = $&high
+op
+let iq_high = -i(vdd) - i(vsr)
+let iq_high_na = iq_high*1e9
+echo "iq_high_na = $&iq_high_na"
+alter iforce dc = 0.1
+op
+let ron_p = (v(vsr) - v(sro))/0.1
+echo "ron_p_ohm = $&ron_p"
+echo "ron_ohm = $&ron_p"
+
+* hold FLIP low, then 0.1 A into SRO through the NMOS
+alter vflip dc = 0
+alter iforce dc = -0.1
+op
+let ron_n = v(sro)/0.1
+echo "ron_n_ohm = $&ron_n"
+echo "ron_ohm = $&ron_n"
+.endc
+.end
