@@ -21,6 +21,11 @@ Vclk clk_source 0 pulse({clk_held*vdd} {vdd} 1u 10n 10n {duty*10u-10n} 10u)
 Rclk clk_source clk 1k
 Cclk clk 0 1p
 
+* FLIP through 1 kOhm, held high (set state, loop straight) and ramped with the supplies
+Vflip flip_source 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 5u {vdd})
+Rflip flip_source flip 1k
+Cflip flip 0 1p
+
 * bond pads and wiring at the bridge terminals
 Cpad_p bridge_p 0 2p
 Cpad_n bridge_n 0 2p
@@ -38,7 +43,7 @@ Vbreak_n inn bridge_n dc 0 ac 0
 Ibreak_p 0 bridge_p dc 0 ac 0
 Ibreak_n 0 bridge_n dc 0 ac 0
 
-Xdut inp inn strp strn clk vdd 0 demflux
+Xdut inp inn strp strn clk flip vdd 0 demflux
 
 * Start a held-clock operating point near mid-supply and the bias in its running state: the
 * loop has a very high DC gain, and without these hints two ss_cold mismatch samples found no

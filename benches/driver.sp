@@ -23,7 +23,7 @@ Rsrc INS IN 100
 Ib IB VSS 10u
 
 * Sense ports tied to the outputs, as in the channel
-XD IN VMID OUTP OUTN OUTP OUTN IB VDRV VSS strap_driver
+XD IN VMID VMID OUTP OUTN OUTP OUTN IB VDRV VSS strap_driver
 
 * Strap, sense resistor and pad capacitance
 Vmeas OUTP LA 0

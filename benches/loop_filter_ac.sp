@@ -19,7 +19,7 @@ Xchop OAP OAN LFP LFN PH1 PH1B PH2 PH2B VDD VSS chopper
 
 * integrator loaded by the strap driver and its strap
 Xlf LFP LFN LFOUT VMID IB3 VDD VSS loop_filter
-Xdrv LFOUT VMID STRP STRN STRP STRN IB4 VDD VSS strap_driver
+Xdrv LFOUT VMID VMID STRP STRN STRP STRN IB4 VDD VSS strap_driver
 Rstrap STRP STRN 260
 
 * Close an outer loop at DC only (pole near 1e-10 Hz) so that the integrator settles at VMID

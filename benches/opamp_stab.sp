@@ -42,7 +42,7 @@ Cw4_dm OUTN_DM VSS 30f
 Xchop_dm OUTP_DM OUTN_DM LFP_DM LFN_DM PH1 PH1B PH2 PH2B VDD VSS chopper
 Xlf_dm LFP_DM LFN_DM LFOUT_DM VMID_DM IB3_DM VDD VSS loop_filter
 Ib4_dm IB4_DM VSS 10u
-Xdrv_dm LFOUT_DM VMID_DM STRP_DM STRN_DM STRP_DM STRN_DM IB4_DM VDD VSS strap_driver
+Xdrv_dm LFOUT_DM VMID_DM VMID_DM STRP_DM STRN_DM STRP_DM STRN_DM IB4_DM VDD VSS strap_driver
 Rstrap_dm STRP_DM STRM_DM 260
 Lstrap_dm STRM_DM STRN_DM 20n
 Cstrp_dm STRP_DM VSS {cstrap}
@@ -75,7 +75,7 @@ Cw4_cm OUTN_CM VSS 30f
 Xchop_cm OUTP_CM OUTN_CM LFP_CM LFN_CM PH1 PH1B PH2 PH2B VDD VSS chopper
 Xlf_cm LFP_CM LFN_CM LFOUT_CM VMID_CM IB3_CM VDD VSS loop_filter
 Ib4_cm IB4_CM VSS 10u
-Xdrv_cm LFOUT_CM VMID_CM STRP_CM STRN_CM STRP_CM STRN_CM IB4_CM VDD VSS strap_driver
+Xdrv_cm LFOUT_CM VMID_CM VMID_CM STRP_CM STRN_CM STRP_CM STRN_CM IB4_CM VDD VSS strap_driver
 Rstrap_cm STRP_CM STRM_CM 260
 Lstrap_cm STRM_CM STRN_CM 20n
 Cstrp_cm STRP_CM VSS {cstrap}
@@ -105,7 +105,7 @@ Cw2_int MINUS_INT VSS 20f
 Cw3_int LFOUT_INT VSS 30f
 Cw4_int VMID_INT VSS 40f
 Ib4_int IB4_INT VSS 10u
-Xdrv_int LFOUT_INT VMID_INT STRP_INT STRN_INT STRP_INT STRN_INT IB4_INT VDD VSS strap_driver
+Xdrv_int LFOUT_INT VMID_INT VMID_INT STRP_INT STRN_INT STRP_INT STRN_INT IB4_INT VDD VSS strap_driver
 Rstrap_int STRP_INT STRM_INT 260
 Lstrap_int STRM_INT STRN_INT 20n
 Cstrp_int STRP_INT VSS {cstrap}
@@ -132,7 +132,7 @@ XCD2 VMID VSS cap_cmim w=75u l=75u
 Ecopy INC 0 VMID 0 1
 Rsrc INC IN 100
 
-XD IN VMID OUTP OUTN SENSEP SENSEN IB VDD VSS strap_driver
+XD IN VMID VMID OUTP OUTN SENSEP SENSEN IB VDD VSS strap_driver
 
 * Double-injection probes between each output and its sense port, sense side first.
 * Equal signs excite the common-mode loop and opposite signs the differential loop.

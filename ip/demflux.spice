@@ -1,6 +1,6 @@
 * Demflux readout channel
 
-.subckt demflux INP INN STRP STRN CLK VDD VSS
+.subckt demflux INP INN STRP STRN CLK FLIP VDD VSS
 
 * clock and bias
 Xclock CLK ph1 ph1b ph2 ph2b VDD VSS clockgen
@@ -11,7 +11,15 @@ Xchop_in INP INN amp_inp amp_inn ph1 ph1b ph2 ph2b VDD VSS chopper
 Xamp amp_inp amp_inn amp_outp amp_outn ib1 ib2 VDD VSS bridge_amp
 Xchop_out amp_outp amp_outn int_inp int_inn ph1 ph1b ph2 ph2b VDD VSS chopper
 Xint int_inp int_inn int_out vmid ib3 VDD VSS loop_filter
-Xdrv int_out vmid STRP STRN STRP STRN ib4 VDD VSS strap_driver
+
+* swap the loop's sign with the magnetization
+* FLIP high passes the integrator straight to the driver, low crosses it. The swap sits behind
+* the loop filter so that every offset ahead of it cancels between the two states.
+Xflip FLIP fph1 fph1b fph2 fph2b VDD VSS clockgen
+Xswap int_out vmid drv_in drv_inb fph1 fph1b fph2 fph2b VDD VSS chopper
+
+* strap drive
+Xdrv drv_in drv_inb vmid STRP STRN STRP STRN ib4 VDD VSS strap_driver
 
 * estimated wire loads between blocks
 Cw_amp_inp amp_inp VSS 15f
@@ -22,10 +30,16 @@ Cw_int_inp int_inp VSS 20f
 Cw_int_inn int_inn VSS 20f
 Cw_int_out int_out VSS 30f
 Cw_vmid vmid VSS 40f
+Cw_drv_in drv_in VSS 20f
+Cw_drv_inb drv_inb VSS 20f
 Cw_ph1 ph1 VSS 60f
 Cw_ph1b ph1b VSS 60f
 Cw_ph2 ph2 VSS 60f
 Cw_ph2b ph2b VSS 60f
+Cw_fph1 fph1 VSS 30f
+Cw_fph1b fph1b VSS 30f
+Cw_fph2 fph2 VSS 30f
+Cw_fph2b fph2b VSS 30f
 Cw_ib1 ib1 VSS 40f
 Cw_ib2 ib2 VSS 40f
 Cw_ib3 ib3 VSS 60f

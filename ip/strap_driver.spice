@@ -1,5 +1,5 @@
 * Strap driver
-.subckt strap_driver IN VMID OUTP OUTN SENSEP SENSEN IB VDD VSS
+.subckt strap_driver IN INB VCM OUTP OUTN SENSEP SENSEN IB VDD VSS
 
 * Bias
 XMREF IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1          $ reference diode, sources 10 uA into the bias sink
@@ -26,7 +26,7 @@ XMR4 NAB NAB R3 VSS sg13_hv_nmos w=2u l=1u ng=1          $ replica of the floati
 XMR3 R3 R3 VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1         $ one finger of the output NMOS, 1:20
 
 * Input and feedback resistors
-* 147 kOhm units: the VMID side carries at most 0.3 uA, so VMID moves under 10 mV
+* 147 kOhm units: the INB side carries at most 0.3 uA, so VMID moves under 10 mV
 XRI1A IN RI1A VSS rppd w=0.5u l=290u                     $ input, five units
 XRI1B RI1A RI1B VSS rppd w=0.5u l=290u
 XRI1C RI1B RI1C VSS rppd w=0.5u l=290u
@@ -40,7 +40,7 @@ XRF1E RF1D RF1E VSS rppd w=0.5u l=290u
 XRF1F RF1E RF1F VSS rppd w=0.5u l=290u
 XRF1G RF1F RF1G VSS rppd w=0.5u l=290u
 XRF1H RF1G SUM1 VSS rppd w=0.5u l=290u
-XRI2A VMID RI2A VSS rppd w=0.5u l=290u                   $ matches the input side
+XRI2A INB RI2A VSS rppd w=0.5u l=290u                    $ matches the input side
 XRI2B RI2A RI2B VSS rppd w=0.5u l=290u
 XRI2C RI2B RI2C VSS rppd w=0.5u l=290u
 XRI2D RI2C RI2D VSS rppd w=0.5u l=290u
@@ -58,7 +58,7 @@ XRF2H RF2G SUM2 VSS rppd w=0.5u l=290u
 * They keep the divider flat past the resistors' own capacitance and the pair's gates.
 XCI1 IN SUM1 cap_cmim w=16u l=16u                        $ 0.39 pF
 XCF1 SENSEN SUM1 cap_cmim w=13u l=13u                    $ 0.26 pF
-XCI2 VMID SUM2 cap_cmim w=16u l=16u
+XCI2 INB SUM2 cap_cmim w=16u l=16u
 XCF2 SENSEP SUM2 cap_cmim w=13u l=13u
 
 * Degenerated input pair
@@ -102,10 +102,10 @@ XRZP2 CP2 GP2 VSS rppd w=1u l=12u
 XCN2 OUTN CN2 cap_cmim w=19u l=19u
 XRZN2 CN2 GN2 VSS rppd w=1u l=12u
 
-* Common-mode reference, triode devices on VMID
+* Common-mode reference, triode devices on VCM
 XMCR CB CB DR VSS sg13_hv_nmos w=8u l=2u ng=1            $ 10 uA, sets the sense branch's drain voltage
-XMTR1 DR VMID VSS VSS sg13_hv_nmos w=1u l=3u ng=1        $ triode, about 0.11 V at 10 uA, tt
-XMTR2 DR VMID VSS VSS sg13_hv_nmos w=1u l=3u ng=1        $ matches XMTR1
+XMTR1 DR VCM VSS VSS sg13_hv_nmos w=1u l=3u ng=1         $ triode, about 0.11 V at 10 uA, tt
+XMTR2 DR VCM VSS VSS sg13_hv_nmos w=1u l=3u ng=1         $ matches XMTR1
 
 * Common-mode sense, triode devices on the outputs
 * Their conductance sums the two gate overdrives, so the branch current follows the output
@@ -125,6 +125,7 @@ Cw5 GP2 VSS 30f     $ estimated wire load, 20-finger output gate line
 Cw6 GN2 VSS 30f     $ estimated wire load, 20-finger output gate line
 Cw7 OUTP VSS 50f    $ estimated wire load, route to the pad
 Cw8 OUTN VSS 50f    $ estimated wire load, route to the pad
-Cw9 VMID VSS 20f    $ estimated wire load, from the loop filter
+Cw9 INB VSS 20f     $ estimated wire load, from the polarity swap
 Cw10 PS VSS 20f     $ estimated wire load, folding source gates
+Cw11 VCM VSS 20f    $ estimated wire load, from the loop filter
 .ends strap_driver
