@@ -22,7 +22,14 @@ wrdata step.txt field vout
 alterparam clk_held = 1
 alterparam powerup = 0
 reset
+* Reach the operating point by a 50 us transient, not ngspice's 10 us: the set/reset
+* capacitor charges through the strap with a 3.3 us time constant, and after 10 us its pulse
+* still holds the magnetization 3 % high.
+optran 1 1 1 100n 50u 0
 op
+if abs(@nbridge[mag] - 1) > 1e-4
+  echo "Error: the magnetization is not at rest"
+end
 if v(xdut.ph1) < v(vdd) / 2
   echo "Error: phase 1 is not held high"
 end
@@ -46,6 +53,9 @@ wrdata loop_held1_i.txt ifwd
 alterparam clk_held = 0
 reset
 op
+if abs(@nbridge[mag] - 1) > 1e-4
+  echo "Error: the magnetization is not at rest"
+end
 if v(xdut.ph2) < v(vdd) / 2
   echo "Error: phase 2 is not held high"
 end

@@ -1,6 +1,6 @@
 * Demflux readout channel
 
-.subckt demflux INP INN STRP STRN CLK FLIP VDD VSS
+.subckt demflux INP INN STRP STRN CLK FLIP SRO VSR VDD VSS
 
 * clock and bias
 Xclock CLK ph1 ph1b ph2 ph2b VDD VSS clockgen
@@ -20,6 +20,9 @@ Xswap int_out vmid drv_in drv_inb fph1 fph1b fph2 fph2b VDD VSS chopper
 
 * strap drive
 Xdrv drv_in drv_inb vmid STRP STRN STRP STRN ib4 VDD VSS strap_driver
+
+* set/reset pulse on each FLIP edge
+Xsr FLIP SRO VSR VDD VSS sr_driver
 
 * estimated wire loads between blocks
 Cw_amp_inp amp_inp VSS 15f
