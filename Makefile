@@ -74,7 +74,7 @@ signoff-%:
 # One-off runs at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 crossings: kit osdi extract
-	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac \
+	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac flip \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # Long records on the model at each corner, outside CI, written to doc/records
@@ -84,7 +84,7 @@ records: kit osdi model extract
 
 # Datasheet figures from one-off runs at tt and the long records
 datasheet: kit osdi model extract
-	signoff sim signoff/demflux.toml loop_dc loop_ac noise_density --corner tt --out build/datasheet
+	signoff sim signoff/demflux.toml loop_dc loop_ac noise_density flip --corner tt --samples 0 --out build/datasheet
 	tclsh scripts/datasheet_plots.tcl build/datasheet/spec build/records/tt doc/images
 
 check: test signoff

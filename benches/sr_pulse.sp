@@ -53,6 +53,16 @@ let vdd_rest = v(vsr)[0]
 let droop_v = vdd_rest - vsr_min
 echo "droop_v = $&droop_v"
 
+* charge from the pulse supply and the logic supply for one set and one reset
+meas tran q_pulse integ i(vsr) from=1u to=42u
+meas tran q_logic integ i(vdd) from=1u to=42u
+let cycle_charge_uc = -q_pulse * 1e6
+let logic_charge_nc = -q_logic * 1e9
+let cycle_energy_uj = -(q_pulse + q_logic) * v(vdd)[0] * 1e6
+echo "cycle_charge_uc = $&cycle_charge_uc"
+echo "logic_charge_nc = $&logic_charge_nc"
+echo "cycle_energy_uj = $&cycle_energy_uj"
+
 * hold FLIP high, then 0.1 A out of SRO through the PMOS
 let high = v(vdd)[0]
 alter vflip dc = $&high

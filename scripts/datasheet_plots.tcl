@@ -12,8 +12,9 @@ set target_slope 0.25
 set full_scale 0.5
 
 proc usage {} {
-    puts stderr "usage: datasheet_plots.tcl SIM_DIR RECORD_DIR OUT_DIR"
-    puts stderr "  SIM_DIR     spec folder of 'signoff sim ... loop_dc loop_ac noise_density --corner tt'"
+    puts stderr "usage: datasheet_plots.tcl SIM_DIR RECORD_DIR OUT_DIR ?CHART ...?"
+    puts stderr "  SIM_DIR     spec folder of 'signoff sim ... loop_dc loop_ac noise_density flip --corner tt'"
+    puts stderr "  CHART       transfer spectrum bode noise step flip (default: all)"
     puts stderr "  RECORD_DIR  build folder of the model's long records (make records)"
     exit 2
 }
@@ -145,13 +146,49 @@ proc step_chart {sim out} {
             series [list [dict create name "output" x $times y $outputs]]]]]
 }
 
-if {[llength $argv] != 3} {
+# One flip cycle: strap current and the set/reset pulses against time
+proc flip_chart {sim out} {
+    global target_slope
+    set columns [measure::read_columns [need [file join $sim flip tt flip.txt]]]
+    set times {}
+    set currents {}
+    set pulses {}
+    set magnetization {}
+    set k 0
+    foreach t [dict get $columns time] v [dict get $columns vout] i [dict get $columns isr] \
+            m [dict get $columns mag] {
+        # thin the record away from the pulses, keep every point of a pulse
+        if {$k % 20 == 0 || abs($i) > 1e-3} {
+            lappend times [expr {1e6 * $t}]
+            lappend currents [expr {$v / $target_slope}]
+            lappend pulses $i
+            lappend magnetization $m
+        }
+        incr k
+    }
+    plot::chart [file join $out flip] [dict create \
+        title "Flip cycle at tt: +2 G, 1 mV/V bridge offset, wrong-state start" \
+        panels [list \
+            [dict create x {title "time (us)" min 0 max 600} y {title "strap current (mA)"} \
+                series [list [dict create name "strap current" x $times y $currents]]] \
+            [dict create x {title "time (us)" min 0 max 600} y {title "set/reset current (A), magnetization"} \
+                legend top-right \
+                series [list \
+                    [dict create name "set/reset current" x $times y $pulses] \
+                    [dict create name "magnetization" x $times y $magnetization]]]]]
+}
+
+set charts {transfer spectrum bode noise step flip}
+if {[llength $argv] < 3} {
     usage
 }
 lassign $argv sim records out
+if {[llength $argv] > 3} {
+    set charts [lrange $argv 3 end]
+}
 file mkdir $out
 if {[catch {
-    foreach chart {transfer spectrum bode noise step} {
+    foreach chart $charts {
         puts "datasheet_plots: $chart"
         switch $chart {
             transfer { transfer_chart $sim $records $out }
@@ -159,6 +196,8 @@ if {[catch {
             bode { bode_chart $sim $out }
             noise { noise_chart $sim $out }
             step { step_chart $sim $out }
+            flip { flip_chart $sim $out }
+            default { error "no chart '$chart'" }
         }
     }
     foreach path [glob -nocomplain -directory $out *.svg] {
