@@ -67,6 +67,13 @@ test: kit osdi
 signoff: kit osdi model extract
 	@$(MAKE) --no-print-directory -j 3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
+# The whole channel leaves two cores of a larger machine to the drawn blocks' runs beside it
+CORES := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
+
+signoff-demflux:
+	@echo "== signoff run signoff/demflux.toml"
+	@signoff run -j $(CORES) signoff/demflux.toml
+
 signoff-%:
 	@echo "== signoff run signoff/$*.toml"
 	@signoff run signoff/$*.toml

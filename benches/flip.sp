@@ -5,7 +5,7 @@ Demflux flip: wrong-state start, then set, reset and set with the loop's sign sw
 
 * start in the wrong state (magnetization set, FLIP low), then set, reset and set again
 * The bridge carries 1 mV/V of offset. These lines follow the fixture to replace its defaults.
-.param flip_start=0 t_flip1=100u t_flip2=350u t_flip3=470u bridge_ratio=1e-3
+.param flip_start=0 t_flip1=100u t_flip2=280u t_flip3=400u bridge_ratio=1e-3
 
 Vfield hext 0 2
 
@@ -14,7 +14,7 @@ Vfield hext 0 2
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 590u 0 50n uic
+tran 1n 520u 0 50n uic
 let field = v(hext)
 let vout = v(sense_p) - v(strn)
 let flip = v(flip)

@@ -22,10 +22,10 @@ wrdata step.txt field vout
 alterparam clk_held = 1
 alterparam powerup = 0
 reset
-* Reach the operating point by a 50 us transient, not ngspice's 10 us: the set/reset
+* Reach the operating point by a 40 us transient, not ngspice's 10 us: the set/reset
 * capacitor charges through the strap with a 3.3 us time constant, and after 10 us its pulse
 * still holds the magnetization 3 % high.
-optran 1 1 1 100n 50u 0
+optran 1 1 1 100n 40u 0
 op
 if abs(@nbridge[mag] - 1) > 1e-4
   echo "Error: the magnetization is not at rest"

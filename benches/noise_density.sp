@@ -9,10 +9,10 @@ Vfield hext 0 0
 set wr_singlescale
 set wr_vecnames
 alter @vbreak_p[acmag] = 1
-* Reach the operating point by a 50 us transient, not ngspice's 10 us: the set/reset
+* Reach the operating point by a 40 us transient, not ngspice's 10 us: the set/reset
 * capacitor charges through the strap with a 3.3 us time constant, and after 10 us its pulse
 * still holds the magnetization 3 % high.
-optran 1 1 1 100n 50u 0
+optran 1 1 1 100n 40u 0
 op
 if abs(@nbridge[mag] - 1) > 1e-4
   echo "Error: the magnetization is not at rest"

@@ -237,3 +237,67 @@ ff_hot, so |mean| + 3 sigma is at most 1.88 mV (ff_hot) against the 1.5 mV budge
 Referred to the bridge through 50 eta that is about 45 uV against the 35 uV that the offset budget
 gives the loop filter's op-amp. The offset row, which holds the whole channel over its own
 samples, is met at every corner. The miss stays listed.
+
+Flip mode at the crossings
+--------------------------
+
+The flip testbench starts the channel in the wrong state (magnetization set, FLIP low), which
+drives the loop to its rails for 100 us, and then sets, resets and sets again with +2 G and a
+1 mV/V bridge offset. A loop driven into saturation had stopped ngspice at ff, -40 C, 3.6 V
+before, so the testbench was run once at every crossing (``signoff sim
+doc/crossings/crossings.toml flip --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
+--samples 0``, on commit c88069d). Every run reached its end, ff_cold_high included, and every
+figure holds the limits of the flip rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_bcs
+     - ff_wcs
+   * - start_recover_us (200 max)
+     - 95.5
+     - 63
+     - 39.5
+     - 45.5
+     - 82.5
+   * - flip_offset_mg (+-2)
+     - -0.291
+     - -0.021
+     - -0.001
+     - -0.001
+     - -0.050
+   * - flip_settle_us (100 max)
+     - 80.5
+     - 54.5
+     - 33
+     - 38
+     - 68
+   * - offset_readback_pct (+-2)
+     - 0.070
+     - 0.118
+     - 0.021
+     - 0.023
+     - 0.067
+   * - set_repeat_mg (+-1)
+     - -0.405
+     - -0.003
+     - 0.000004
+     - -0.000005
+     - -0.062
+   * - wrong_state_ma (no limit)
+     - -8.77
+     - -8.93
+     - -10.83
+     - -8.77
+     - -10.72
+
+The slowest case is ss_hot_low, where the loop crosses over lowest (16.1 kHz in the chopping
+step). There the two set states differ by 0.4 mG and the average is 0.29 mG off, both within
+their limits, because the 120 us states of the testbench leave the slower loop less margin to
+settle. In the wrong state the strap current runs to the driver's output swing, 8.8 to 10.8 mA,
+which is beyond its linear range of 4.3 mA. The loop leaves that rail within 100 us of the set
+edge at every crossing.

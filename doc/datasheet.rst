@@ -18,10 +18,12 @@ Block diagram
 
    CLK 100 kHz --> clockgen --> PH1 PH1B PH2 PH2B ---+-------------------+
                                                      |                   |
-   AMR bridge  INP/INN --> chopper --> bridge_amp --> chopper --> loop_filter --> strap_driver --> STRP/STRN
-      ^                                 (gain 50)                (integrator,     (class-AB,          |
-      |                                                            VMID)           6.15 mA/V)         |
-      +-- field seen = H_ext - I_strap x 1 G/mA <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <----------+
+   AMR bridge  INP/INN --> chopper --> bridge_amp --> chopper --> loop_filter --> swap --> strap_driver --> STRP/STRN
+      ^                                 (gain 50)                (integrator,    (chopper,  (class-AB,          |
+      |                                                            VMID)          FLIP)      6.15 mA/V)         |
+      +-- field seen = m (H_ext - I_strap x 1 G/mA) <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <----------------+
+      |
+      +-- set/reset strap 2.5 Ohm + 10 nH <-- C_SR 1 uF <-- SRO <-- sr_driver <-- FLIP (clockgen from FLIP --> swap)
    bias (beta multiplier with start-up) --> 10 uA to each op-amp and the driver
 
 The input chopper turns the bridge signal into a 100 kHz square wave ahead of the bridge
@@ -30,6 +32,13 @@ difference integrator (R x C of 5.7 us at tt, referred to a divided mid-supply V
 driver is fully differential, with a degenerated input pair, class-AB outputs and a triode-sensed
 common-mode loop, and drives the strap and sense resistor with 1.6 times the integrator's swing
 about VMID. The loop crosses over near 27 kHz at tt.
+
+A set/reset driver sends a current pulse through the bridge's set/reset strap on each edge of
+FLIP, which flips the strips' magnetization m and with it the sign of the bridge's field response,
+but not its offset. A polarity swap between the integrator and the driver, a third chopper clocked
+from FLIP, turns the loop's sign with m, so the loop stays negative in both states. The average of
+the set and reset readings is the field, with the bridge offset and every electronic offset ahead
+of the swap removed.
 
 Ports
 -----
@@ -51,6 +60,17 @@ Ports
    * - CLK
      - in
      - Chopping clock, 100 kHz, 50 +- 1 % duty cycle
+   * - FLIP
+     - in
+     - VDD-domain logic. High for the set state (loop straight), low for the reset state (loop
+       crossed). A rising edge sends a set pulse and a falling edge a reset pulse
+   * - SRO
+     - out
+     - Set/reset pulse output, into a 1 uF series capacitor (C_SR) and the bridge's set/reset
+       strap to ground
+   * - VSR
+     - supply
+     - Pulse supply at the VDD level, with a 4.7 uF reservoir beside the IP
    * - VDD, VSS
      - supply
      - 3.0 to 3.6 V
@@ -82,6 +102,51 @@ Operating conditions
      - 1 mA/G, 10 Ohm and 20 nH
    * - Sense resistor
      - 250 Ohm, 0.1 %, outside the IP
+   * - Set/reset strap
+     - 2.5 Ohm and 10 nH, flips above 0.4 A
+   * - Set/reset network
+     - C_SR 1 uF from SRO to the strap; VSR fed through 0.2 Ohm and 5 nH, 4.7 uF reservoir
+   * - FLIP
+     - static, or a square wave of up to 1 kHz, edges of 10 ns through 1 kOhm in the benches
+
+Flip mode
+---------
+
+At power-up the strips' magnetization is unknown. Where it disagrees with FLIP the loop is
+positive and drives the strap to the driver's output swing, about 10 mA, so you must give a set
+(a rising edge of FLIP) once the supply is up. The loop leaves the rail within 100 us of that
+edge.
+
+To read the field free of offset, you:
+
+1. Raise FLIP, blank the output for 100 us, and average it over whole chopper periods: I(set).
+2. Lower FLIP, blank for 100 us again, and average: I(reset).
+3. Take the field as (I(set) + I(reset)) / 2 at 1 mA/G. Half the difference,
+   (I(set) - I(reset)) / 2, is the bridge offset together with every electronic offset ahead of
+   the swap, for diagnostics.
+
+Each edge steps the strap current from I to -I, and the loop brings it back like a field step of
+twice the field. The sensitivity stays 250 mV/G in both states, however unequal the two
+magnetizations are. Each set pulse charges C_SR from VSR and each reset pulse discharges it to
+ground, so one set/reset cycle draws C_SR x VSR from the pulse supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Set/reset cycle at tt (3.3 V)
+     - Value
+   * - Charge from VSR per cycle
+     - 3.29 uC
+   * - Energy per cycle, VSR and the driver's logic
+     - 10.9 uJ
+   * - Average supply current, FLIP a 10 Hz square wave
+     - 33 uA
+   * - Average supply current, FLIP a 1 kHz square wave
+     - 3.3 mA
+
+These figures come from ``signoff sim signoff/demflux.toml sr_pulse --corner tt`` on commit
+b2adf55. The pulse itself is held by the rows in the table below.
 
 Electrical characteristics
 --------------------------
@@ -260,6 +325,15 @@ model's long records of ``make records``, both run on commit 20c4040 on 2026-12-
    Output for a 0.2 G field step, chopping. The settling is first order with the closed-loop
    bandwidth of the table.
 
+.. figure:: images/flip.png
+
+   One flip cycle at tt with +2 G and a 1 mV/V bridge offset (``signoff sim
+   signoff/demflux.toml flip --corner tt``, extracted core). The channel powers up in the wrong
+   state and the strap current runs to -10 mA. The set pulse at 100 us flips the loop's sign and
+   the current settles at 2.99 mA, the field plus the bridge offset. The reset at 280 us brings
+   it to 1.01 mA, the field less the offset, and the set at 400 us back again. The
+   lower panel shows the set/reset current and the magnetization m.
+
 Layout
 ------
 
@@ -276,8 +350,9 @@ Layout
 Limitations
 -----------
 
-Only the chopper and the bridge amplifier are drawn. The bias, loop filter, strap driver and
-clock generator are schematics with estimated wire loads in every figure above.
+Only the chopper and the bridge amplifier are drawn. The bias, loop filter, strap driver,
+set/reset driver and clock generators are schematics with estimated wire loads in every figure
+above.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the noise is read by .noise with each chopper phase held and the worse
@@ -299,4 +374,8 @@ The model represents the driver by its gain, its second and third harmonics and 
 the ends of its measured input sweep (VMID +- 0.7 V, about 4.3 mA), which is below the driver's
 true limit. It carries no noise.
 
-The strips' set/reset magnetization pulses are not part of this IP.
+The set/reset driver's wiring resistance, which adds to its 0.5 to 0.6 Ohm on resistance, is not yet
+bounded by a layout.
+
+The real-number model has no magnetization, set/reset pulse or swap, so the flip figures come
+from the transistors alone.

@@ -171,6 +171,71 @@ pending list of the sign-off until its part is built.
        removed: the zero state held at tt (4e-8 uA) and ss_cold (4e-9 uA, where the ramp did not
        start it either) and was left through leakage at ff_hot ("Demflux at the crossings"). The
        planted start-up fault is still caught.
+   * - R18
+     - A flip testbench that powered up with the magnetization reset and FLIP low started in
+       agreement, so the loop was negative from the start, and a design that cannot leave the
+       rail of the dangerous start (magnetization set, FLIP low) would have passed.
+     - high
+     - The flip testbench powers up in the wrong state (m0 = +1, FLIP low) and holds it 100 us,
+       so the loop rails, and then sets.
+     - Met: project row flip_recover (flip.start_recover_us, 200 us max) at every corner, 55 to
+       67 us; the rail itself is printed as wrong_state_ma (about -10 mA). Run once at the five
+       crossings, 39.5 to 95.5 us ("Demflux at the crossings").
+   * - R19
+     - An over-range flag at 3.4 mA sat inside the range (3.2 mA of field and bridge offset at
+       85 C plus the chopping triangle), so it chattered and stayed high after an over-range.
+     - high
+     - Trip near 4.0 mA and release near 3.7 mA; recovery from 15 G to +2 G.
+     - Not yet done: the over-range comparator is not built (listed as ovr_comp).
+   * - R20
+     - A shoot-through limit of 1 % of the pulse charge cannot catch a set/reset driver whose
+       break-before-make is removed, which conducts only 0.2 to 3 nC.
+     - medium
+     - Dead time of 2 ns or more on each edge with both output gates off, and at most 0.1 nC of
+       crowbar charge per edge.
+     - Met: project rows sr_dead and sr_crowbar on the sr_pulse testbench at every corner, with
+       sr_peak, sr_above, sr_reverse and sr_ron. The planted fault sr_driver_overlap (both output
+       gates switched from one chain) is caught by sr_dead.
+   * - R21
+     - At nominal the electronic offsets are under 1 mG, so the flip offset passes wherever the
+       swap sits; a swap ahead of the loop filter would leave its op-amp's offset unseen.
+     - medium
+     - The flip testbench also runs on three mismatch samples at tt, each held to 2 mG.
+     - Met: project row flip_offset_mismatch, where each sample's set and reset states are 0.8,
+       1.7 and 3.6 mG off and the average 0.0001 to 0.005 mG. The planted fault with the swap
+       ahead of the loop filter is not built yet (listed as fault-flip-swap-place).
+   * - R22
+     - m - m^3 = 0 also holds at m = 0, so a DC operating point or a start from zero could land
+       on an insensitive bridge.
+     - medium
+     - The bridge model writes the state as m0 plus a deviation held on its own node, zero at a
+       DC operating point and at a uic start.
+     - Met: the bridge model's cases dc-state and uic-state for both m0, and every existing row
+       run with the new bridge model. The held operating points also print an error unless the
+       magnetization is within 1e-4 of 1 ("Magnetization left high by the held operating
+       point").
+   * - R23
+     - The plan's estimate of CI time was 4 to 12 times low; with the flip runs a 2-core machine
+       could pass its 120 minutes.
+     - medium
+     - Measured figures in the plan, one whole-channel flip transient a corner and three samples
+       at tt, CI held under 150 CPU-minutes.
+     - Run: user and system time of each clean-clone CI run, given with its results in the README.
+   * - R24
+     - With the loop saturated at ff, -40 C, 3.6 V, bcs, ngspice stopped at a clock edge, and the
+       wrong-state start saturates the loop on purpose.
+     - medium
+     - Run the flip testbench once at the five crossings; find and fix the cause where a run
+       stops.
+     - Run: the flip testbench ran to its end at all five crossings, ff_cold_high included, and
+       met every flip limit there ("Demflux at the crossings"). No run stopped, so no change was
+       needed.
+   * - R25
+     - The model keeps its per-step values in array words and no longer reads like its
+       equations.
+     - low
+     - Named variables, kept unless they take more than twice as long on the long records.
+     - Not yet done: it comes with the model's flip (listed as model-flip).
 
 Cases checked and found sound in the review: loop arithmetic, bridge slope, gain 50 from Rf and RG,
 the noise sum, the power sum, the common-mode chain at VDD/2, loop polarity in both held phases, no

@@ -169,9 +169,9 @@ proc flip_chart {sim out} {
     plot::chart [file join $out flip] [dict create \
         title "Flip cycle at tt: +2 G, 1 mV/V bridge offset, wrong-state start" \
         panels [list \
-            [dict create x {title "time (us)" min 0 max 600} y {title "strap current (mA)"} \
+            [dict create x {title "time (us)" min 0 max 520} y {title "strap current (mA)"} \
                 series [list [dict create name "strap current" x $times y $currents]]] \
-            [dict create x {title "time (us)" min 0 max 600} y {title "set/reset current (A), magnetization"} \
+            [dict create x {title "time (us)" min 0 max 520} y {title "set/reset current (A), magnetization"} \
                 legend top-right \
                 series [list \
                     [dict create name "set/reset current" x $times y $pulses] \

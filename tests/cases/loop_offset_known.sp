@@ -13,11 +13,11 @@ Vfield hext 0 0
 set wr_singlescale
 set wr_vecnames
 
-* Stop at 110 us: over the 60 samples of a full sign-off run, the last four periods
-* there sit within 0.03 uV of those of a 140 us run
+* Stop at 100 us: over the 60 samples of a full sign-off run, the last four periods before
+* 100 us sit within 0.07 uV of those before 110 us, and those within 0.03 uV of a 140 us run
 
 * run a: no bridge offset
-tran 1n 110u 0 50n uic
+tran 1n 100u 0 50n uic
 let vbridge = v(nbridge#outp_i) - v(nbridge#outn_i)
 let vterminal = v(bridge_p) - v(bridge_n)
 wrdata loop_offset_a.txt vbridge vterminal
@@ -25,7 +25,7 @@ wrdata loop_offset_a.txt vbridge vterminal
 * run b: 100 uV
 alterparam bridge_offset = 100u
 reset
-tran 1n 110u 0 50n uic
+tran 1n 100u 0 50n uic
 let vbridge = v(nbridge#outp_i) - v(nbridge#outn_i)
 let vterminal = v(bridge_p) - v(bridge_n)
 wrdata loop_offset_b.txt vbridge vterminal

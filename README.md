@@ -10,13 +10,21 @@ current, read across a 250 Ohm sense resistor, is the output, so the sensitivity
 the strap constant (1 mA/G) and the resistor, not by the permalloy. Chopping at 100 kHz removes the
 amplifier's offset and 1/f noise.
 
+A flip mode removes the bridge's own offset as well. A set/reset driver pulses the bridge's
+set/reset strap on each edge of FLIP, which flips the permalloy's magnetization, and a polarity
+swap behind the loop filter turns the loop's sign with it. The average of the set and reset
+readings is then the field with the bridge offset and every electronic offset gone, and half their
+difference is the bridge offset.
+
 ```
  CLK 100 kHz --> clockgen --> PH1 PH1B PH2 PH2B ---+-------------------+
                                                    |                   |
- AMR bridge  INP/INN --> chopper --> bridge_amp --> chopper --> loop_filter --> strap_driver --> STRP/STRN
-    ^                                 (gain 50)                (integrator,     (class-AB,          |
-    |                                                            VMID)           gain 1.6)          |
-    +-- field seen = H_ext - I_strap x 1 G/mA <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <-----------+
+ AMR bridge  INP/INN --> chopper --> bridge_amp --> chopper --> loop_filter --> swap --> strap_driver --> STRP/STRN
+    ^                                 (gain 50)                (integrator,    (chopper,  (class-AB,          |
+    |                                                            VMID)          FLIP)      gain 1.6)          |
+    +-- field seen = m (H_ext - I_strap x 1 G/mA) <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <----------------+
+    |
+    +-- set/reset strap 2.5 Ohm + 10 nH <-- C_SR 1 uF <-- SRO <-- sr_driver <-- FLIP (clockgen from FLIP --> swap)
  bias (beta multiplier with start-up) --> 10 uA to each op-amp and the driver
 ```
 
@@ -137,12 +145,38 @@ packages it needs).
 | INP, INN | in | bridge outputs, common mode about VDD/2 |
 | STRP, STRN | out | strap drive; the strap and the 250 Ohm sense resistor sit in series between them |
 | CLK | in | 100 kHz chopping clock, 50 +- 1 % duty cycle |
+| FLIP | in | VDD-domain logic: high for the set state (loop straight), low for the reset state (loop crossed); each rising edge sends a set pulse and each falling edge a reset pulse |
+| SRO | out | set/reset pulse output; the 1 uF series capacitor C_SR and the bridge's set/reset strap sit between it and ground |
+| VSR | supply | pulse supply, at VDD, with a 4.7 uF reservoir beside the IP; it carries the pulse current |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 The duty cycle of CLK matters: PH1 and PH2 copy it, and any imbalance turns the bridge
 amplifier's offset into residual offset (about 17 uV per percent at the bridge). Each strap pin may
 see 1 to 50 pF to ground; the driver's common-mode loop is held to 45 deg of phase margin over
 that range.
+
+## Flip mode
+
+At power-up the magnetization of the strips is unknown. Where it disagrees with FLIP the loop is
+positive and drives the strap to the driver's output swing (about 10 mA), so you must give a set,
+a rising edge of FLIP, once the supply is up. The loop then leaves the rail within 100 us
+(start_recover_us).
+
+To read the field free of offset:
+
+1. Raise FLIP (set) and blank the output for 100 us (flip_settle_us is 33 to 81 us over the
+   corners and crossings), then average the output over whole chopper periods: I(set).
+2. Lower FLIP (reset), blank again and average: I(reset).
+3. The field is (I(set) + I(reset)) / 2 at 1 mA/G, and the bridge offset, with every electronic
+   offset ahead of the swap, is (I(set) - I(reset)) / 2.
+
+The swap changes the loop's sign at each edge, so the strap current steps from I to -I and the
+loop brings it back, like a field step of twice the field. Each set/reset cycle draws 3.29 uC
+from VSR (10.9 uJ from a 3.3 V supply) at tt, so a 10 Hz flip rate (FLIP a 10 Hz square wave)
+costs 33 uA on average and a 1 kHz rate 3.3 mA (`signoff sim signoff/demflux.toml sr_pulse
+--corner tt` on commit b2adf55). The pulse into the bench strap peaks at 0.88 to 1.07 A and stays
+above 0.5 A for 1.9 to 2.5 us over the corners, with no reverse current. With FLIP static the
+set/reset driver draws only leakage.
 
 ## Blocks
 
@@ -154,11 +188,18 @@ that range.
 | bridge_amp | `ip/bridge_amp.spice`, `ip/bridge_fb.spice`, `layout/bridge_amp.tcl` | two op-amps, Rf and RG in rppd, gain 50, drawn |
 | opamp | `ip/opamp.spice`, `ip/opamp_loaded.spice` | two-stage folded-cascode Miller op-amp; the second file adds estimated port loads where it stays schematic |
 | loop_filter | `ip/loop_filter.spice`, `ip/loop_network.spice` | difference integrator and the VMID divider |
-| strap_driver | `ip/strap_driver.spice` | fully differential, degenerated NMOS pair, class-AB outputs, triode-sensed common mode, 6.15 mA/V |
+| strap_driver | `ip/strap_driver.spice` | fully differential, degenerated NMOS pair, class-AB outputs, triode-sensed common mode, 6.15 mA/V; its input string's second end (INB) and its common-mode reference (VCM) are pins of their own |
+| swap | `ip/demflux.spice` | a third chopper, clocked by a second clockgen from FLIP, passes the integrator output and VMID to the driver straight when FLIP is high and crossed when it is low |
+| sr_driver | `ip/sr_driver.spice` | push-pull half bridge from VSR (0.5 to 0.6 Ohm a side) with break-before-make gate chains from FLIP |
 | bias | `ip/bias.spice` | 10 uA beta multiplier with start-up, four sinks |
 
 The bridge itself is a bench model in Verilog-A (`models/amr_bridge.va`): four strips, the strap
-(10 Ohm + 20 nH), a settable offset and the strips' thermal noise.
+(10 Ohm + 20 nH), a settable offset and the strips' thermal noise, the set/reset strap (2.5 Ohm +
+10 nH between SRP and SRN) and the magnetization m, with tau_m dm/dt = m - m^3 + 0.385 I_SR / 0.4 A
+(tau_m = 100 ns). m multiplies the field response and not the offset. Its state at rest is the
+parameter m0 (+1 or -1), held on a node of its own as m0 plus a deviation, so that an operating
+point or a start from zero finds m = m0 and never the insensitive m = 0. The parameter m_asym
+raises |m| in the set state only. A testbench reads m as `@NAME[mag]`.
 
 `model/` holds a real-number SystemVerilog model of the whole channel, one module a block, run by
 Icarus Verilog: the bridge law, the choppers as a +-1 product with the clock's gap, the bridge
@@ -170,7 +211,9 @@ carries the spectra and sweeps that are too long for the transistors.
 ## Benches
 
 Whole-channel benches share one fixture (`benches/channel.inc`): the bridge, the strap and sense
-resistor, the clock through 1 kOhm with 10 ns edges, and pad capacitance. Chopping transients
+resistor, the clock and FLIP through 1 kOhm with 10 ns edges, pad capacitance, C_SR, and the VSR
+supply through 0.2 Ohm and 5 nH into a 4.7 uF reservoir. Every bench but flip holds FLIP high with
+the magnetization set (m0 = +1). Chopping transients
 start from zero and power up on a 5 us supply ramp, because ngspice finds the loop's operating
 point only by luck ("Whole-channel transient stalled inside an rppd"). The drawn core enters them
 as the extraction of `signoff extract`, with each group of fingers merged into one device by
@@ -195,6 +238,8 @@ LVS in the blocks' own configurations, and the merge has its own tests.
 | chopper_ron | on resistance of each chopper gate, the chopper alone |
 | chopper_offset | chopped residual offset of the chopper with its clock generator (no row) |
 | loop_filter_ac | integrator R x C and DC gain in place, for the model |
+| sr_pulse | set/reset driver into the bench strap, C_SR and VSR network: peak current, time above 0.5 A, reverse current, dead time and crowbar charge on each edge, on resistance, charge and energy per set/reset cycle |
+| flip | whole channel at +2 G with a 1 mV/V bridge offset: power-up in the wrong state (magnetization set, FLIP low) held 100 us, then set, reset and set; recovery, flip offset, settling, bridge offset read back, repeat of the set state |
 | noise_density | input-referred noise density with phase 1 held, for the datasheet (no row) |
 | model | block benches at the corner (bridge amplifier, loop filter, op-amp, clock, driver), then the model: SFDR of a 1 G, 1 kHz field from 100 Hz to 20 kHz and its sensitivity error |
 | agreement | the same block benches at tt, a short whole-channel run over -1 and +1 G, and the model over the same plateaus: their sensitivity difference |
