@@ -145,8 +145,8 @@ ground, so one set/reset cycle draws C_SR x VSR from the pulse supply.
    * - Average supply current, FLIP a 1 kHz square wave
      - 3.3 mA
 
-These figures come from ``signoff sim signoff/demflux.toml sr_pulse --corner tt`` on commit
-b2adf55. The pulse itself is held by the rows in the table below.
+These figures come from the sr_pulse testbench in the sign-off run named below (2.99 uC at
+ss_cold, 3.59 uC at ff_hot). The pulse itself is held by the rows in the table below.
 
 Electrical characteristics
 --------------------------
@@ -199,8 +199,8 @@ extracted drawn core with the other blocks schematic.
      - extracted core, loop_ac
    * - Loop phase margin, choppers held (deg)
      - 45 min
-     - 85.7
-     - 86.1
+     - 85.5
+     - 85.1
      - 86.0
      - extracted core, loop_ac
    * - Worst op-amp phase margin in its own feedback (deg)
@@ -280,10 +280,60 @@ The sign-off also holds these block figures:
      - 100 max
      - 68.2
      - ss_cold
+   * - Set/reset pulse peak into the bench strap (A)
+     - 0.6 min
+     - 0.884
+     - ss_cold
+   * - Set/reset pulse above 0.5 A (us)
+     - 1 min
+     - 1.91
+     - ss_cold
+   * - Set/reset reverse current after a pulse (mA)
+     - 10 max
+     - 0
+     - every corner
+   * - Set/reset dead time, both output gates off (ns)
+     - 2 min
+     - 8.33
+     - ss_cold
+   * - Set/reset crowbar charge per edge (nC)
+     - 0.1 max
+     - 0.0037
+     - ff_hot
+   * - Set/reset output on resistance (Ohm)
+     - 1 max
+     - 0.62
+     - ss_cold, ff_hot
+   * - Flip: recovery from the wrong-state start (us)
+     - 200 max
+     - 67
+     - ss_cold
+   * - Flip: set and reset average against the field, +2 G, 1 mV/V bridge offset (mG)
+     - +-2
+     - -0.015
+     - ff_hot
+   * - Flip: settling after an edge to within 2 mG (us)
+     - 100 max
+     - 55.5
+     - ss_cold
+   * - Flip: bridge offset read back (%)
+     - +-2
+     - 0.10
+     - ff_hot
+   * - Flip: second set state against the first (mG)
+     - +-1
+     - -0.004
+     - ss_cold
+   * - Flip: average on three mismatch samples (mG)
+     - +-2
+     - 0.005
+     - tt
 
 Every figure in these tables comes from one run of the project's continuous integration
 (``.ci/run``, which ends in ``signoff run`` on each configuration) on a clean clone of commit
-6534afa on 2026-12-23. It ended in SIGNOFF PASS for the whole channel and for both drawn blocks.
+37b2576 on 2026-12-23. It ended in SIGNOFF PASS for the whole channel and for both drawn blocks.
+The flip figures are on the extracted chopper and bridge amplifier with the other blocks
+schematic; the set/reset driver's are on its schematic alone.
 The model rows use block parameters that the same run simulated at the same corner: the bridge
 amplifier's gain and pole, the integrator's R x C and DC gain, the op-amp's offset, the clock's
 non-overlap gap, and the driver's gain, harmonics and current limits.
@@ -328,7 +378,7 @@ model's long records of ``make records``, both run on commit 20c4040 on 2026-12-
 .. figure:: images/flip.png
 
    One flip cycle at tt with +2 G and a 1 mV/V bridge offset (``signoff sim
-   signoff/demflux.toml flip --corner tt``, extracted core). The channel powers up in the wrong
+   signoff/demflux.toml flip --corner tt`` on commit 37b2576, extracted core). The channel powers up in the wrong
    state and the strap current runs to -10 mA. The set pulse at 100 us flips the loop's sign and
    the current settles at 2.99 mA, the field plus the bridge offset. The reset at 280 us brings
    it to 1.01 mA, the field less the offset, and the set at 400 us back again. The

@@ -220,7 +220,9 @@ pending list of the sign-off until its part is built.
      - medium
      - Measured figures in the plan, one whole-channel flip transient a corner and three samples
        at tt, CI held under 150 CPU-minutes.
-     - Run: user and system time of each clean-clone CI run, given with its results in the README.
+     - Run: the clean-clone CI run of 37b2576 took 146.4 CPU-minutes (26.1 minutes on 8 cores),
+       after the flip's first set state was cut to 180 us and the offset runs to 100 us. It is
+       given with the results in the README.
    * - R24
      - With the loop saturated at ff, -40 C, 3.6 V, bcs, ngspice stopped at a clock edge, and the
        wrong-state start saturates the loop on purpose.

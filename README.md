@@ -35,9 +35,8 @@ them extracted (capacitance only); every other block is its schematic with estim
 The SFDR and the model's own figures come from the real-number model, fed at each corner by block
 benches that the same run simulated at that corner. The figures come from a run of `.ci/run`
 (`make check`, which ends in `signoff run` on each configuration) on a clean clone of commit
-6534afa on 2026-12-23, which took 27.5 minutes on 8 cores. The same run on commit ae481a3, after
-the model scripts' plateau and tone runs were gathered in one place, took 26.3 minutes and gave
-every figure the same. Later commits changed documents only.
+37b2576 on 2026-12-23, which took 26.1 minutes on 8 cores and 146.4 CPU-minutes (user 8751 s,
+system 34 s). Later commits changed documents only.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff,
 3.6 V, 85 C, best-case passives). The noise rows are held at 27 C at each process corner.
 
@@ -48,7 +47,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives
 | residual offset, \|mean\| + 3 sigma of 20 samples, CLK at 51 % | 200 uV | 45.8 uV | 40.8 uV | 54.1 uV | extracted core |
 | input-referred noise at 100 kHz (.noise estimate, choppers held) | 15 nV/rtHz | 9.70 | 9.95 | 9.48 | extracted core |
 | closed-loop bandwidth (chopping step) | 10 kHz min | 27.5 kHz | 24.9 kHz | 30.1 kHz | extracted core |
-| loop phase margin (choppers held) | 45 deg min | 85.7 deg | 86.1 deg | 86.0 deg | extracted core |
+| loop phase margin (choppers held) | 45 deg min | 85.5 deg | 85.1 deg | 86.0 deg | extracted core |
 | worst op-amp phase margin in place | 55 deg min | 79.7 deg | 77.2 deg | 65.1 deg | schematic |
 | bias current, 1 ms supply ramp and held zero-current start | 4 uA min | 9.97 uA | 7.49 uA | 13.4 uA | schematic |
 | quiescent power | 12 mW | 9.85 mW | not a row | not a row | extracted core |
@@ -73,6 +72,18 @@ met in the same run:
 | op-amp gain-bandwidth | 25 MHz min | 30.3 MHz | ff_hot |
 | chopper on resistance (extracted) | 100 Ohm max | 68.2 Ohm | ss_cold |
 | offset shift for a 100 uV bridge offset | -100 +- 2 uV | -100.0 uV | ss_cold, ff_hot |
+| set/reset pulse peak | 0.6 A min | 0.884 A | ss_cold |
+| set/reset pulse above 0.5 A | 1 us min | 1.91 us | ss_cold |
+| set/reset reverse current after a pulse | 10 mA max | 0 mA | every corner |
+| set/reset dead time, both output gates off | 2 ns min | 8.33 ns | ss_cold |
+| set/reset crowbar charge per edge | 0.1 nC max | 0.0037 nC | ff_hot |
+| set/reset output on resistance | 1 Ohm max | 0.62 Ohm | ss_cold, ff_hot |
+| flip: recovery from the wrong-state start | 200 us max | 67 us | ss_cold |
+| flip: set and reset average against the field | +-2 mG | -0.015 mG | ff_hot |
+| flip: settling after an edge, to 2 mG | 100 us max | 55.5 us | ss_cold |
+| flip: bridge offset read back | +-2 % | 0.10 % | ff_hot |
+| flip: second set state against the first | +-1 mG | -0.004 mG | ss_cold |
+| flip: average on three mismatch samples at tt | +-2 mG | 0.005 mG | tt |
 
 The stretch rows print: noise at most 10 nV/rtHz is met (9.95 at worst), SFDR of 72 dB is met
 (88.0 dB at worst), and the op-amp's own offset against the plan's 1.5 mV budget is not
@@ -89,13 +100,19 @@ and their row on the extracted layout at every corner (SIGNOFF PASS in the same 
 ![chopper layout](doc/images/chopper.png)
 ![bridge amplifier layout](doc/images/bridge_amp.png)
 
-The whole-channel configuration ended in SIGNOFF PASS, and so did both drawn blocks. The four
+The whole-channel configuration ended in SIGNOFF PASS, and so did both drawn blocks. The five
 planted faults were caught: the bias start-up fault by the startup row, the clock generator's
 overlap by noc_gap, the driver's output gate on a bias line by sfdr through the model (the model's
-SFDR fell to 9.2 to 9.7 dB), and the chopper's crossed outputs by LVS. What stays open is listed,
-with its reason, in `signoff/pending`: four budgets of the plan missed by a measured figure (the
-op-amp's offset, and at the crossings the op-amp's gain-bandwidth, the bridge amplifier's bandwidth
-and one held operating point). No row depends on them. The crossings are in `doc/crossings.rst`.
+SFDR fell to 9.2 to 9.7 dB), the set/reset driver with its break-before-make removed by sr_dead
+(-0.83 to -0.88 ns), and the chopper's crossed outputs by LVS. On the three mismatch samples of
+the flip testbench the set and reset states are 0.76, -1.74 and 3.63 mG off the field and bridge
+offset on their own, and their averages 0.003, 0.0001 and 0.005 mG, so the electronic offset was
+there and cancels. What stays open is listed, with its reason, in `signoff/pending`: four budgets
+of the plan missed by a measured figure (the op-amp's offset, and at the crossings the op-amp's
+gain-bandwidth, the bridge amplifier's bandwidth and one held operating point), and the parts
+beyond the specification that are not built yet (the rest of the layout, the over-range
+comparator, the flip sequencer, the model's flip and a second flip fault). No row depends on them.
+The crossings, with the flip testbench at each, are in `doc/crossings.rst`.
 
 The model's long records (`make records`, on commit 20c4040) are in `doc/records/`: over +-2 G in
 0.1 G steps the model's nonlinearity is 0.00008 %FS at worst; a 32768-period spectrum of the 1 G
@@ -173,8 +190,8 @@ To read the field free of offset:
 The swap changes the loop's sign at each edge, so the strap current steps from I to -I and the
 loop brings it back, like a field step of twice the field. Each set/reset cycle draws 3.29 uC
 from VSR (10.9 uJ from a 3.3 V supply) at tt, so a 10 Hz flip rate (FLIP a 10 Hz square wave)
-costs 33 uA on average and a 1 kHz rate 3.3 mA (`signoff sim signoff/demflux.toml sr_pulse
---corner tt` on commit b2adf55). The pulse into the bench strap peaks at 0.88 to 1.07 A and stays
+costs 33 uA on average and a 1 kHz rate 3.3 mA (sr_pulse in the clean-clone run of 37b2576;
+2.99 uC at ss_cold and 3.59 uC at ff_hot). The pulse into the bench strap peaks at 0.88 to 1.07 A and stays
 above 0.5 A for 1.9 to 2.5 us over the corners, with no reverse current. With FLIP static the
 set/reset driver draws only leakage.
 
