@@ -8,7 +8,7 @@ DRAWN := $(filter-out demflux,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all osdi model layout extract pictures kit typical test signoff crossings records datasheet check clean
+.PHONY: all osdi model cosim flow flow_picture layout extract pictures kit typical test signoff crossings records datasheet check clean
 
 all: osdi model layout
 
@@ -27,6 +27,22 @@ model: $(MODEL)
 $(MODEL): $(wildcard model/*.sv model/*.svh)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -I model -s demflux_tb -o $@ $(filter %.sv,$^)
+
+# Flip sequencer for d_cosim in the transistor benches
+COSIM := build/cosim/flip_seq_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/flip_seq.sv rtl/flip_seq_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s flip_seq_cosim -o $@ $^
+
+# Flip sequencer through the stock OpenROAD flow, and its picture (committed)
+flow:
+	tclsh scripts/flip_seq_flow.tcl
+
+flow_picture:
+	klayout -zz -r scripts/flip_seq_plot.py
 
 # Drawn core
 layout: $(GDS)
@@ -68,15 +84,15 @@ kit:
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "error: Icarus Verilog (iverilog, vvp) is not on PATH" >&2; exit 1; }
 
 # Whole circuit at the typical corner
-typical: kit osdi extract
+typical: kit osdi cosim extract
 	signoff sim signoff/demflux.toml loop_dc --corner tt
 
 # Project tests
-test: kit osdi
+test: kit osdi cosim
 	tclsh tests/all.tcl
 
 # Every configuration, whole; the three run side by side and each prints its log when done
-signoff: kit osdi model extract
+signoff: kit osdi model cosim extract
 	@$(MAKE) --no-print-directory -j 3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
 # The whole channel leaves two cores of a larger machine to the drawn blocks' runs beside it
