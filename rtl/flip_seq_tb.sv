@@ -7,7 +7,7 @@ module flip_seq_tb;
     localparam real PERIOD = 10000.0;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
+    logic       rst_n;
     logic [3:0] state_log2 = 4'd4;
     logic [3:0] blank = 4'd10;
     logic       ovr = 1'b0;
@@ -20,7 +20,9 @@ module flip_seq_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Reference model, one step for each rising edge
+    // Reference model, one step for each rising edge. Every output is a register, so it
+    // changes on the edge at which the step decides. OVR and the reset release each pass two
+    // flops, and a step reads the synchronised OVR as it stood in the period before its edge.
     integer ref_reset1 = 0, ref_reset2 = 0;
     integer ref_ovr1 = 0, ref_ovr2 = 0;
     integer ref_mode = 0;          // 0 waiting for the first set, 1 running, 2 held by OVR
@@ -137,6 +139,16 @@ module flip_seq_tb;
         if ($isunknown(done)) unknown_done = unknown_done + 1;
     endtask
 
+    // Reset is asserted asynchronously, so the outputs must be low 1 ns after rst_n falls
+    task automatic check_reset;
+        check_unknowns();
+        checks = checks + 1;
+        if (flip !== 1'b0 || valid !== 1'b0 || done !== 1'b0) begin
+            failures = failures + 1;
+            $display("FAIL %0t %s: flip %b valid %b done %b just after reset", $time, scenario, flip, valid, done);
+        end
+    endtask
+
     always @(negedge clk) begin
         check_unknowns();
         if (reset_seen) begin
@@ -164,7 +176,7 @@ module flip_seq_tb;
         rst_n = 1'b0;
         reset_seen = 1;
         #1;
-        check_unknowns();
+        check_reset();
         periods(count);
     endtask
 
@@ -202,16 +214,16 @@ module flip_seq_tb;
     integer step, gap, width, mark;
 
     initial begin
-        // Reset with every input unknown
-        periods(2);
+        // Power up unknown, then reset with every input unknown
         scenario = "reset with unknown inputs";
-        rst_n = 1'b0;
-        reset_seen = 1;
-        #1;
-        check_unknowns();
         state_log2 = 4'bx;
         blank = 4'bx;
         ovr = 1'bx;
+        #1000;
+        rst_n = 1'b0;
+        reset_seen = 1;
+        #1;
+        check_reset();
         periods(5);
         ovr = 1'bz;
         periods(2);
@@ -295,7 +307,7 @@ module flip_seq_tb;
         periods(50);
         rst_n = 1'b0;
         #1;
-        check_unknowns();
+        check_reset();
         periods(1);
         ovr = 1'bx;
         state_log2 = 4'bx;
@@ -312,7 +324,7 @@ module flip_seq_tb;
         #1000;
         rst_n = 1'b0;
         #1;
-        check_unknowns();
+        check_reset();
         #1000;
         rst_n = 1'b1;
         periods(100);
