@@ -82,6 +82,8 @@ kit:
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "error: Icarus Verilog (iverilog, vvp) is not on PATH" >&2; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null && command -v klayout >/dev/null || { echo "error: openroad, yosys and klayout must be on PATH for the sequencer's flow" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME=$$FLOW_HOME does not hold the OpenROAD flow scripts" >&2; exit 1; }
 
 # Whole circuit at the typical corner
 typical: kit osdi cosim extract
