@@ -1,21 +1,35 @@
 Demflux set/reset pulse into the bench strap
 .include ip/sr_driver.spice
 
-* feed the logic supply, and the pulse supply through its bench network
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
+* feed the logic supply, and the pulse supply through its board network
+Vdd VDDB 0 {vdd}
 Vsr SUP 0 {vdd}
 Rsr SUP SUPL 0.2
-Lsr SUPL VSR 5n
-Cres VSR 0 4.7u
+Lsr SUPL VSRB 5n
+Cres VSRB 0 4.7u
+
+* bond each supply pin to the board
+Rwdd VDDB VDDW 50m
+Lwdd VDDW VDD 1n
+Rwss 0 VSSW 50m
+Lwss VSSW VSS 1n
+Rwsr VSRB VSRW 50m
+Lwsr VSRW VSR 1n
+Rwssr 0 VSSRW 50m
+Lwssr VSSRW VSSR 1n
 
 * set a few us in, reset once the set pulse has died away
 Vflip FLIPS 0 dc 0 PULSE(0 {vdd} 2u 10n 10n 20u 100u)
 Rflip FLIPS FLIP 1k
 
-Xdrv FLIP SRO VSR VDD VSS sr_driver
+Xdrv FLIP SRO VSR VSSR VDD VSS sr_driver
 
-* strap through the series capacitor, SRN at ground
+* tie the substrate to the board under the die
+* Held by inductors alone, the die's common mode has no capacitance to the
+* board, and ngspice stops on it with 'timestep too small'.
+Cdie VSS 0 2p
+
+* strap through the series capacitor, SRN at the board's ground
 Csr SRO SRP 1u
 Rstrap SRP SRM 2.5
 Lstrap SRM SRN 10n
@@ -27,7 +41,7 @@ Iforce SRO 0 dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(flips) v(vdd) v(vsr) v(sro) v(xdrv.gp) v(xdrv.gn) i(vstrap) i(vsr) i(vdd)
+save v(flips) v(vddb) v(vdd) v(vss) v(vsrb) v(vsr) v(vssr) v(sro) v(xdrv.gp) v(xdrv.gn) i(vstrap) i(vsr) i(vdd)
 save @n.xdrv.xmp.nsg13_hv_pmos[ids] @n.xdrv.xmn.nsg13_hv_nmos[ids]
 
 * quiescent current with FLIP held low
@@ -39,17 +53,19 @@ echo "iq_low_na = $&iq_low_na"
 * both edges and their pulses
 tran 0.5n 42u
 let flip = v(flips)
-let vsupply = v(vdd)
+let vsupply = v(vddb)
 let isr = i(vstrap)
-let vgsn = v(xdrv.gn)
+let vgsn = v(xdrv.gn) - v(vssr)
 let vsgp = v(vsr) - v(xdrv.gp)
 let ip = @n.xdrv.xmp.nsg13_hv_pmos[ids]
 let in = @n.xdrv.xmn.nsg13_hv_nmos[ids]
-wrdata sr_pulse.txt flip vsupply isr vgsn vsgp ip in
+let dvdd = v(vdd) - v(vddb)
+let dvss = v(vss)
+wrdata sr_pulse.txt flip vsupply isr vgsn vsgp ip in dvdd dvss
 
 * reservoir droop during the set pulse
-meas tran vsr_min min v(vsr) from=2u to=22u
-let vdd_rest = v(vsr)[0]
+meas tran vsr_min min v(vsrb) from=2u to=22u
+let vdd_rest = v(vsrb)[0]
 let droop_v = vdd_rest - vsr_min
 echo "droop_v = $&droop_v"
 
@@ -58,13 +74,13 @@ meas tran q_pulse integ i(vsr) from=1u to=42u
 meas tran q_logic integ i(vdd) from=1u to=42u
 let cycle_charge_uc = -q_pulse * 1e6
 let logic_charge_nc = -q_logic * 1e9
-let cycle_energy_uj = -(q_pulse + q_logic) * v(vdd)[0] * 1e6
+let cycle_energy_uj = -(q_pulse + q_logic) * v(vddb)[0] * 1e6
 echo "cycle_charge_uc = $&cycle_charge_uc"
 echo "logic_charge_nc = $&logic_charge_nc"
 echo "cycle_energy_uj = $&cycle_energy_uj"
 
 * hold FLIP high, then 0.1 A out of SRO through the PMOS
-let high = v(vdd)[0]
+let high = v(vddb)[0]
 alter vflip dc = $&high
 op
 let iq_high = -i(vdd) - i(vsr)
@@ -80,7 +96,7 @@ echo "ron_ohm = $&ron_p"
 alter vflip dc = 0
 alter iforce dc = -0.1
 op
-let ron_n = v(sro)/0.1
+let ron_n = (v(sro) - v(vssr))/0.1
 echo "ron_n_ohm = $&ron_n"
 echo "ron_ohm = $&ron_n"
 .endc

@@ -81,9 +81,10 @@ proc ring {kind x y w h} {
         bottom [expr {$y - $h / 2.0}] top [expr {$y + $h / 2.0}]]
 }
 
-# Tie a ring side at height y, between x1 and x2, up to TopMetal2. The upper
-# pads are moved by 'away' from the side, off the devices' TopMetal1 bands.
-proc ring_tie {x1 x2 y away} {
+# Tie a ring side at height y, between x1 and x2, up to TopMetal2, or to
+# TopMetal1 alone. The upper pads are moved by 'away' from the side, off the
+# devices' TopMetal1 bands.
+proc ring_tie {x1 x2 y away {top metal7}} {
     rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     for {set level 1} {$level <= 4} {incr level} {
         rect metal[expr {$level + 1}] $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
@@ -95,7 +96,9 @@ proc ring_tie {x1 x2 y away} {
     rect metal5 $x1 [expr {$y - $sign * 0.2}] $x2 [expr {$far + $sign * 0.1}]
     rect metal6 $x1 $near $x2 $far
     rect via5 [expr {$x1 + 0.32}] [expr {$near + $sign * 0.32}] [expr {$x2 - 0.32}] [expr {$far - $sign * 0.32}]
-    rect via6 $x1 $near $x2 $far
+    if {$top eq "metal7"} {
+        rect via6 $x1 $near $x2 $far
+    }
     return [list $x1 $near $x2 $far]
 }
 
@@ -163,7 +166,7 @@ set out_rows(n) {0.0}
 set out_rows(p) {29.0 53.84 78.68}
 array set out_nf {n 120 p 160}
 array set out_l {n 0.45 p 0.4}
-array set out_net {n,upper SRO n,lower VSS p,upper VSR p,lower SRO}
+array set out_net {n,upper SRO n,lower VSSR p,upper VSR p,lower SRO}
 array set stripe_half {n 0.29 p 0.27}
 set cover [expr {int(200.0 * ($finger / 2.0 - 0.19) / ($finger - 0.15))}]
 set column_end [expr {($finger - 0.15) * $cover / 200.0 + 0.045}]
@@ -179,7 +182,7 @@ set tm2_pitch 6.9
 set tm2_count 18
 set tm2_left [expr {-($tm2_count * $tm2_width + ($tm2_count - 1) * 2.0) / 2.0}]
 set sro_plate {2.5 27.3}
-set vss_plate {-15.5 -2.55}
+set vssr_plate {-15.5 -2.55}
 set vsr_bus {80.38 94.5}
 set sro_pin_y 14.0
 
@@ -272,11 +275,11 @@ set slots [concat \
     [inverter XDP2 DP1 DP2 {*}$delay] \
     [inverter XDN3 DN2 NOFF {*}$delay] \
     [inverter XDN2 DN1 DN2 {*}$delay] \
-    [inverter XP3 PC PD nwidth 64 pwidth 160 nfingers 8 pfingers 16] \
+    [inverter XP3 PC PD nwidth 16 pwidth 40 nfingers 2 pfingers 4] \
     [inverter XDN1 GN DN1 {*}$delay] \
     [inverter XDP1 GP DP1 {*}$delay] \
-    [inverter XN3 NC GN nwidth 64 pwidth 160 nfingers 8 pfingers 16] \
-    [inverter XP4 PD GP nwidth 200 pwidth 500 nfingers 20 pfingers 50 supply VSR]]
+    [inverter XN3 NC GN nwidth 16 pwidth 40 nfingers 2 pfingers 4] \
+    [inverter XP4 PD GP nwidth 50 pwidth 130 nfingers 5 pfingers 13 supply VSR]]
 
 # Channel tracks from the NMOS row up; the nets only the NMOS row uses lie
 # lowest, so that no NMOS stub crosses a PMOS stub of another net. GN and GP
@@ -556,14 +559,15 @@ if {[catch {
         rect via3 [expr {$xt - 0.3}] [expr {$yt - 0.3}] [expr {$xt + 0.3}] [expr {$yt + 0.3}]
     }
 
-    # Join the PMOS rings at their sides, and tie the outer ring sides up
-    # under the supply plates
+    # Join the PMOS rings at their sides, and tie the outer ring sides up:
+    # the PMOS ring into the VSR bus, the NMOS ring to TopMetal1 under the
+    # VSSR plate, from where it runs to the logic VSS
     set first [lindex $rings(out_p) 0]
     set last [lindex $rings(out_p) end]
     foreach side {left right} {
         vwire metal1 [dict get $first $side] [dict get $first bottom] [dict get $last top] 0.4
     }
-    ring_tie -40.0 40.0 [dict get $rings(out_n) bottom] -0.6
+    set ring_vss [ring_tie -40.0 40.0 [dict get $rings(out_n) bottom] -0.6 metal6]
     ring_tie -50.0 50.0 [dict get $last top] 0.6
 
     # TopMetal2: plates over the NMOS bands and the outer PMOS bands
@@ -574,12 +578,12 @@ if {[catch {
     set yn [lindex $out_rows(n) 0]
     set band_tm1_in [expr {$band_in + $tm1_in}]
     set band_tm1_out [expr {$band_out - $tm1_in}]
-    rect metal7 -51.0 [lindex $vss_plate 0] 51.0 [lindex $vss_plate 1]
+    rect metal7 -51.0 [lindex $vssr_plate 0] 51.0 [lindex $vssr_plate 1]
     rect metal7 -63.5 [lindex $sro_plate 0] 63.5 [lindex $sro_plate 1]
     rect metal7 -75.0 [lindex $vsr_bus 0] 63.5 [lindex $vsr_bus 1]
     set plate_vias [list \
         n [list {*}$tm1(n) [lindex $sro_plate 0] [expr {$yn + $band_tm1_out}]] \
-        n [list {*}$tm1(n) [expr {$yn - $band_tm1_out}] [lindex $vss_plate 1]] \
+        n [list {*}$tm1(n) [expr {$yn - $band_tm1_out}] [lindex $vssr_plate 1]] \
         p [list {*}$tm1(p) [expr {[lindex $out_rows(p) 0] - $band_tm1_out}] [lindex $sro_plate 1]] \
         p [list {*}$tm1(p) [lindex $vsr_bus 0] [expr {[lindex $out_rows(p) end] + $band_tm1_out}]]]
     foreach {kind area} $plate_vias {
@@ -608,9 +612,16 @@ if {[catch {
         }
     }
 
-    # Logic VSS and XP4's VSR up to their plates
+    # Logic VSS up to its pin pad, and over to the NMOS ring on TopMetal1
+    # The TopMetal2 pad ends well short of the VSSR plate, because the two
+    # grounds meet only off the block.
     tie_up -72.0 $level(n,R)
-    rect metal7 -73.3 [expr {$level(n,R) - 1.3}] -50.0 [expr {$level(n,R) + 1.3}]
+    rect metal7 -73.3 [expr {$level(n,R) - 1.3}] -62.0 [expr {$level(n,R) + 1.3}]
+    lassign $ring_vss tie_x1 tie_near tie_x2 tie_far
+    rect metal6 -73.3 $tie_far $tie_x1 $tie_near
+    rect metal6 -73.3 $tie_far -70.7 [expr {$level(n,R) + 1.3}]
+
+    # XP4's VSR up to the bus
     tie_up -72.0 $level(p,R)
     rect metal7 -75.0 [expr {$level(p,R) - 1.3}] -69.0 [lindex $vsr_bus 1]
 
@@ -619,7 +630,8 @@ if {[catch {
     pin VDD metal3 [expr {$rail_left + 0.2}] $level(p,R)
     pin VSR metal7 0.0 [expr {([lindex $vsr_bus 0] + [lindex $vsr_bus 1]) / 2.0}]
     pin SRO metal7 0.0 $sro_pin_y
-    pin VSS metal7 0.0 [expr {([lindex $vss_plate 0] + [lindex $vss_plate 1]) / 2.0}]
+    pin VSSR metal7 0.0 [expr {([lindex $vssr_plate 0] + [lindex $vssr_plate 1]) / 2.0}]
+    pin VSS metal7 -67.0 $level(n,R)
 
     # Wiring resistance, pin to channel
     # Every row is taken to carry an equal share of the current, and each
@@ -670,7 +682,7 @@ if {[catch {
 
     # NMOS sides, each band on its plate
     set share(n,SRO) [expr {[row_side n [expr {$out_nf(n) / 2 + 1}] $nlength] + [lindex $plate_vias 0]}]
-    set share(n,VSS) [expr {[row_side n [expr {$out_nf(n) / 2}] $nlength] + [lindex $plate_vias 1]}]
+    set share(n,VSSR) [expr {[row_side n [expr {$out_nf(n) / 2}] $nlength] + [lindex $plate_vias 1]}]
 
     # Plates and buses out to the pins at their centres
     set sro_height [expr {[lindex $sro_plate 1] - [lindex $sro_plate 0]}]
@@ -679,15 +691,17 @@ if {[catch {
         + $sheet(metal7) * ([lindex $sro_plate 1] - $sro_pin_y) / 127.0}]
     set to_pin(SRO,n) [expr {[spread metal7 $nx2 $sro_height] / 2.0 \
         + $sheet(metal7) * ($sro_pin_y - $yn - $band_out / 2.0) / 102.0}]
-    set to_pin(VSS) [expr {[spread metal7 $nx2 [expr {[lindex $vss_plate 1] - [lindex $vss_plate 0]}]] / 2.0}]
+    set to_pin(VSSR) [expr {[spread metal7 $nx2 [expr {[lindex $vssr_plate 1] - [lindex $vssr_plate 0]}]] / 2.0}]
 
     set high_side [expr {$to_pin(VSR) + $share(p,VSR) + $share(p,SRO) + $to_pin(SRO,p)}]
-    set low_side [expr {$to_pin(SRO,n) + $share(n,SRO) + $share(n,VSS) + $to_pin(VSS)}]
-    puts [format "sr_driver: wiring VSR-SRO %.3f Ohm, SRO-VSS %.3f Ohm" $high_side $low_side]
-    puts [format "sr_driver: VSR %.4f, SRO %.4f + %.4f (PMOS); SRO %.4f + %.4f, VSS %.4f (NMOS)" \
+    set low_side [expr {$to_pin(SRO,n) + $share(n,SRO) + $share(n,VSSR) + $to_pin(VSSR)}]
+    set return_path [expr {$share(n,VSSR) + $to_pin(VSSR)}]
+    puts [format "sr_driver: wiring VSR-SRO %.3f Ohm, SRO-VSSR %.3f Ohm" $high_side $low_side]
+    puts [format "sr_driver: VSR %.4f, SRO %.4f + %.4f (PMOS); SRO %.4f + %.4f, VSSR %.4f (NMOS)" \
         [expr {$to_pin(VSR) + $share(p,VSR)}] $share(p,SRO) $to_pin(SRO,p) $to_pin(SRO,n) $share(n,SRO) \
-        [expr {$share(n,VSS) + $to_pin(VSS)}]]
-    foreach {name value} [list VSR-SRO $high_side SRO-VSS $low_side] {
+        $return_path]
+    puts [format "sr_driver: pulse return, NMOS sources to the VSSR pin, %.4f Ohm" $return_path]
+    foreach {name value} [list VSR-SRO $high_side SRO-VSSR $low_side VSSR $return_path] {
         if {$value > 0.1} {
             error [format "wiring %s is %.3f Ohm, above 0.1 Ohm" $name $value]
         }

@@ -395,10 +395,11 @@ proc task_flip {ratio} {
 # A gate counts as off below 0.3 V of gate-source drive, 0.15 V under the hv
 # devices' lowest threshold (0.45 V at 100 nA/um, ff at 85 C), where each output
 # device carries under 0.1 mA at full drain voltage. The crowbar charge is taken over
-# the first microsecond of each edge, long after both gates have switched.
+# the first microsecond of each edge, long after both gates have switched. The logic
+# supply pins' excursions against the board are taken over the same span.
 proc task_pulse {} {
     set columns [measure::read_columns [wave_file sr_pulse.txt]]
-    foreach name {flip vsupply isr vgsn vsgp ip in} {
+    foreach name {flip vsupply isr vgsn vsgp ip in dvdd dvss} {
         if {![dict exists $columns $name]} {
             error "pulse: sr_pulse.txt has no column $name"
         }
@@ -424,6 +425,7 @@ proc task_pulse {} {
     }
 
     set figures [dict create]
+    set excursions [dict create]
     foreach edge $edges next [lrange $edges 1 end] {
         lassign $edge t_edge direction
         set t_next [expr {$next eq "" ? [lindex $times end] : [lindex $next 0]}]
@@ -466,6 +468,12 @@ proc task_pulse {} {
         dict lappend figures reverse_$kind $reverse
         dict lappend figures dead_$kind [expr {$t_on - $t_off}]
         dict lappend figures crowbar_$kind $charge
+
+        # supply pins against the board over the same span
+        foreach pin {vdd vss} {
+            set swing [pulse_excursion $times [dict get $columns d$pin] $t_edge [expr {min($t_edge + $edge_span, $t_next)}]]
+            dict set excursions ${pin}_$kind $swing
+        }
     }
 
     # each edge kind, then the worse of the two
@@ -479,6 +487,37 @@ proc task_pulse {} {
         }
         figure ${name}_$unit [expr {$scale * [tcl::mathfunc::$worst {*}$both]}]
     }
+
+    # signed excursion of each pin, then the larger of the two edges
+    foreach pin {vdd vss} {
+        set worst 0.0
+        foreach kind {set reset} {
+            set swing [dict get $excursions ${pin}_$kind]
+            figure ${pin}_${kind}_mv [expr {1e3 * $swing}]
+            if {abs($swing) > abs($worst)} {
+                set worst $swing
+            }
+        }
+        figure ${pin}_mv [expr {1e3 * $worst}]
+    }
+}
+
+# Deviation of largest magnitude within a window, with its sign
+proc pulse_excursion {times values t_start t_end} {
+    set worst 0.0
+    set found 0
+    foreach t $times v $values {
+        if {$t >= $t_start && $t <= $t_end} {
+            incr found
+            if {abs($v) > abs($worst)} {
+                set worst $v
+            }
+        }
+    }
+    if {$found == 0} {
+        error "pulse: no samples between [format %.4g $t_start] and [format %.4g $t_end] s"
+    }
+    return $worst
 }
 
 # Time a signed wave spends beyond a level within a window

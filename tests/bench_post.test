@@ -498,6 +498,9 @@ test flip-missing {no waveform file fails} -body {
 # Set/reset pulses: FLIP edges at 2 us and 22 us; each edge takes a dict of peak (A),
 # tau (s), dead time (s), crowbar bump (A, over 2 ns, so 1 ns times it in charge) and
 # reverse bump (A) after the pulse. Gate ramps cross 0.3 V exactly at their set times.
+# Optional keys vdd and vss give each supply pin's excursion against the board as a
+# list of triangle bumps (V) at 100 ns, 600 ns and 1.5 us after the edge, the last
+# one outside the 1 us span that counts.
 proc gate_ramp {t t_cross direction} {
     set fraction [expr {$direction eq "rise" ? ($t - $t_cross + 1e-9) / 11e-9 : ($t_cross + 1e-9 - $t) / 11e-9}]
     expr {3.3 * max(0.0, min(1.0, $fraction))}
@@ -512,7 +515,7 @@ proc sine_bump {t start height} {
 }
 
 # Write both pulses; a column named in stuck stays at zero
-proc write_pulse {set_edge reset_edge {columns "time flip vsupply isr vgsn vsgp ip in"} {stuck ""}} {
+proc write_pulse {set_edge reset_edge {columns "time flip vsupply isr vgsn vsgp ip in dvdd dvss"} {stuck ""}} {
     set starts {2e-6 22e-6}
     set grid {}
     for {set k 0} {$k <= 4200} {incr k} {
@@ -524,6 +527,11 @@ proc write_pulse {set_edge reset_edge {columns "time flip vsupply isr vgsn vsgp 
     foreach start $starts {
         for {set k 0} {$k <= 4000} {incr k} {
             lappend grid [expr {$start + $k * 0.05e-9}]
+        }
+        foreach centre {100e-9 600e-9 1.5e-6} {
+            for {set k -40} {$k <= 40} {incr k} {
+                lappend grid [expr {$start + $centre + $k * 0.05e-9}]
+            }
         }
     }
     set grid [lsort -real $grid]
@@ -555,10 +563,22 @@ proc write_pulse {set_edge reset_edge {columns "time flip vsupply isr vgsn vsgp 
             + [triangle_bump $t $on_reset [dict get $reset_edge crowbar]]}]
         set ip [expr {-($t < 12e-6 ? $set_pulse : 0.0) - $both}]
         set in [expr {($t < 12e-6 ? 0.0 : $reset_pulse) + $both}]
+        foreach pin {vdd vss} {
+            set d$pin 0.0
+            foreach edge [list $set_edge $reset_edge] start $starts {
+                if {[dict exists $edge $pin]} {
+                    foreach height [dict get $edge $pin] delay {100e-9 600e-9 1.5e-6} {
+                        if {$height ne ""} {
+                            set d$pin [expr {[set d$pin] + [triangle_bump $t [expr {$start + $delay}] $height]}]
+                        }
+                    }
+                }
+            }
+        }
         set row {}
         foreach name $columns {
             lappend row [dict get [dict create time $t flip $flip vsupply 3.3 isr $isr vgsn $vgsn \
-                vsgp $vsgp ip $ip in $in] $name]
+                vsgp $vsgp ip $ip in $in dvdd $dvdd dvss $dvss] $name]
         }
         lappend rows $row
     }
@@ -598,14 +618,32 @@ test pulse-clean {no reverse current reads zero, an overlap reads a negative dea
         [near [dict get $figures above_us] [expr {2.0 * log(1.8)}] 1e-3]
 } -result {0 1 1 0 1}
 
+test pulse-excursion-set {the larger excursion keeps its sign, and the set edge is the worse} -body {
+    write_pulse {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0 vdd {0.04 -0.12} vss {-0.25 0.1}} \
+        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0 vdd {0.08 0.02} vss {0.05 -0.15}}
+    set figures [post pulse]
+    list [near [dict get $figures vdd_set_mv] -120.0 0.5] [near [dict get $figures vdd_reset_mv] 80.0 0.5] \
+        [near [dict get $figures vdd_mv] -120.0 0.5] [near [dict get $figures vss_set_mv] -250.0 0.5] \
+        [near [dict get $figures vss_reset_mv] -150.0 0.5] [near [dict get $figures vss_mv] -250.0 0.5]
+} -result {1 1 1 1 1 1}
+
+test pulse-excursion-reset {the reset edge is the worse, and a bump past the span is left out} -body {
+    write_pulse {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0 vdd {0.08 0.02} vss {0.05 -0.15}} \
+        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0 vdd {0.04 -0.12} vss {-0.25 0.1 0.4}}
+    set figures [post pulse]
+    list [near [dict get $figures vdd_mv] -120.0 0.5] [near [dict get $figures vdd_set_mv] 80.0 0.5] \
+        [near [dict get $figures vss_mv] -250.0 0.5] [near [dict get $figures vss_reset_mv] -250.0 0.5] \
+        [near [dict get $figures vss_set_mv] -150.0 0.5]
+} -result {1 1 1 1 1}
+
 test pulse-missing {no waveform file fails} -body {
     file delete [file join $work sr_pulse.txt]
     post pulse
 } -returnCodes error -match glob -result {*no waveform file*}
 
 test pulse-garbled {a garbled line fails} -body {
-    write_table sr_pulse.txt "time flip vsupply isr vgsn vsgp ip in" \
-        {"0 0 3.3 0 3.3 0 0 0" "1e-6 3.3 3.3 nan? 0 3.3 0 0" "2e-6 0 3.3 0 3.3 0 0 0"}
+    write_table sr_pulse.txt "time flip vsupply isr vgsn vsgp ip in dvdd dvss" \
+        {"0 0 3.3 0 3.3 0 0 0 0 0" "1e-6 3.3 3.3 nan? 0 3.3 0 0 0 0" "2e-6 0 3.3 0 3.3 0 0 0 0 0"}
     post pulse
 } -returnCodes error -match glob -result {*no number*}
 
@@ -615,15 +653,21 @@ test pulse-missing-column {a file without the channel currents fails} -body {
     post pulse
 } -returnCodes error -match glob -result {*no column ip*}
 
+test pulse-missing-supply {a file without the supply pins' excursions fails} -body {
+    write_pulse {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} \
+        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} "time flip vsupply isr vgsn vsgp ip in dvdd"
+    post pulse
+} -returnCodes error -match glob -result {*no column dvss*}
+
 test pulse-one-edge {FLIP that never falls fails} -body {
-    write_table sr_pulse.txt "time flip vsupply isr vgsn vsgp ip in" \
-        {"0 0 3.3 0 3.3 0 0 0" "1e-6 3.3 3.3 0 0 3.3 0 0" "2e-6 3.3 3.3 0 0 3.3 0 0"}
+    write_table sr_pulse.txt "time flip vsupply isr vgsn vsgp ip in dvdd dvss" \
+        {"0 0 3.3 0 3.3 0 0 0 0 0" "1e-6 3.3 3.3 0 0 3.3 0 0 0 0" "2e-6 3.3 3.3 0 0 3.3 0 0 0 0"}
     post pulse
 } -returnCodes error -match glob -result {*rising and a falling edge*}
 
 test pulse-stuck-gate {a PMOS gate that never turns on fails} -body {
     write_pulse {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} \
-        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} "time flip vsupply isr vgsn vsgp ip in" vsgp
+        {peak 0.9 tau 1e-6 dead 5e-9 crowbar 0.0 reverse 0.0} "time flip vsupply isr vgsn vsgp ip in dvdd dvss" vsgp
     post pulse
 } -returnCodes error -match glob -result {*never turns on*}
 

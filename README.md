@@ -230,7 +230,7 @@ set/reset driver draws only leakage.
 | loop_filter | `ip/loop_filter.spice`, `ip/loop_network.spice`, `layout/loop_filter.tcl` | difference integrator around the op-amp and the VMID divider, drawn with the op-amp cell placed again |
 | strap_driver | `ip/strap_driver.spice`, `layout/strap_driver.tcl` | fully differential, degenerated NMOS pair, class-AB outputs, triode-sensed common mode, 6.15 mA/V; its input string's second end (INB) and its common-mode reference (VCM) are pins of their own |
 | swap | `ip/demflux.spice` | a third chopper, clocked by a second clockgen from FLIP, passes the integrator output and VMID to the driver straight when FLIP is high and crossed when it is low |
-| sr_driver | `ip/sr_driver.spice`, `layout/sr_driver.tcl` | push-pull half bridge from VSR (0.5 to 0.6 Ohm a side) with break-before-make gate chains from FLIP |
+| sr_driver | `ip/sr_driver.spice`, `layout/sr_driver.tcl` | push-pull half bridge from VSR to its own pulse return VSSR (0.5 to 0.6 Ohm a side) with break-before-make gate chains from FLIP on VDD and VSS |
 | bias | `ip/bias.spice`, `layout/bias.tcl`, `layout/common/rows.tcl` | 10 uA beta multiplier with start-up, four sinks, drawn |
 
 The bridge itself is a bench model in Verilog-A (`models/amr_bridge.va`): four strips, the strap
@@ -281,7 +281,7 @@ LVS in the blocks' own configurations, and the merge has its own tests.
 | chopper_ron | on resistance of each chopper gate, the chopper alone |
 | chopper_offset | chopped residual offset of the chopper with its clock generator (no row) |
 | loop_filter_ac | integrator R x C and DC gain in place, for the model |
-| sr_pulse | set/reset driver into the bench strap, C_SR and VSR network: peak current, time above 0.5 A, reverse current, dead time and crowbar charge on each edge, on resistance, charge and energy per set/reset cycle |
+| sr_pulse | set/reset driver into the bench strap, C_SR and VSR network, each supply pin on a 1 nH, 50 mOhm bond wire: peak current, time above 0.5 A, reverse current, dead time and crowbar charge on each edge, on resistance, charge and energy per set/reset cycle, VDD and VSS pin excursions against the board on each edge (no row) |
 | flip | whole channel at +2 G with a 1 mV/V bridge offset: power-up in the wrong state (magnetization set, FLIP low) held 100 us, then set, reset and set; recovery, flip offset, settling, bridge offset read back, repeat of the set state |
 | noise_density | input-referred noise density with phase 1 held, for the datasheet (no row) |
 | model | block benches at the corner (bridge amplifier, loop filter, op-amp, clock, driver), then the model: SFDR of a 1 G, 1 kHz field from 100 Hz to 20 kHz and its sensitivity error |
