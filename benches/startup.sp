@@ -8,7 +8,7 @@ Vhold VDDH 0 {vdd}
 Vss VSS 0 0
 
 * bias on the ramp
-XB IB1 IB2 IB3 IB4 VDD VSS bias
+XB IB1 IB2 IB3 IB4 IB5 VDD VSS bias
 
 * block loads, each a diode-connected PMOS like the blocks' own
 XL1 IB1 IB1 VDD VDD sg13_hv_pmos w=4u l=2u ng=1
@@ -16,17 +16,19 @@ XL2 IB2 IB2 VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XL3 IB3 IB3 VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 Vm1 VDD VDDM 0
 XL4 IB4 IB4 VDDM VDDM sg13_hv_pmos w=4u l=2u ng=1
+XL5 IB5 IB5 VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 
 * bias held at zero current with the supply up, then released
 * The initial conditions hold both mirror gates off through the operating point, so the
 * transient starts in the state that only the start-up circuit can leave.
-XZ JB1 JB2 JB3 JB4 VDDH VSS bias
+XZ JB1 JB2 JB3 JB4 JB5 VDDH VSS bias
 XK1 JB1 JB1 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
 XK2 JB2 JB2 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
 XK3 JB3 JB3 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
 Vm2 VDDH VDDZ 0
 XK4 JB4 JB4 VDDZ VDDZ sg13_hv_pmos w=4u l=2u ng=1
-.ic v(xz.vp)={vdd} v(xz.vn)=0 v(jb1)={vdd} v(jb2)={vdd} v(jb3)={vdd} v(jb4)={vdd}
+XK5 JB5 JB5 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1
+.ic v(xz.vp)={vdd} v(xz.vn)=0 v(jb1)={vdd} v(jb2)={vdd} v(jb3)={vdd} v(jb4)={vdd} v(jb5)={vdd}
 
 .save v(IB1) v(VDD) i(Vm1) i(Vm2) i(Vsup) v(xz.vn)
 

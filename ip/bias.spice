@@ -1,5 +1,5 @@
 * Bias reference
-.subckt bias IB1 IB2 IB3 IB4 VDD VSS
+.subckt bias IB1 IB2 IB3 IB4 IB5 VDD VSS
 
 * PMOS mirror
 XMP1 VP VP VDD VDD sg13_hv_pmos w=4u l=2u ng=1    $ diode side, 10 uA
@@ -22,4 +22,5 @@ XMO1 IB1 VN VSS VSS sg13_hv_nmos w=4u l=2u ng=1    $ unit mirror of XMN1
 XMO2 IB2 VN VSS VSS sg13_hv_nmos w=4u l=2u ng=1    $ unit mirror of XMN1
 XMO3 IB3 VN VSS VSS sg13_hv_nmos w=4u l=2u ng=1    $ unit mirror of XMN1
 XMO4 IB4 VN VSS VSS sg13_hv_nmos w=4u l=2u ng=1    $ unit mirror of XMN1
+XMO5 IB5 VN VSS VSS sg13_hv_nmos w=4u l=2u ng=1    $ unit mirror of XMN1
 .ends bias

@@ -13,8 +13,8 @@ source layout/common/rows.tcl
 
 set top_cell bias
 load $top_cell
-set pins {IB1 IB2 IB3 IB4 VDD VSS}
-set order {IB1 IB2 IB3 IB4 VDD VSS VN VP VS SU}
+set pins {IB1 IB2 IB3 IB4 IB5 VDD VSS}
+set order {IB1 IB2 IB3 IB4 IB5 VDD VSS VN VP VS SU}
 set trunk_x [dict create]
 set taps [dict create]
 set wells {}
@@ -25,9 +25,10 @@ foreach net $order {
 }
 set left [expr {1.5 + 1.2 * [llength $order] + 2.0}]
 
-# NMOS row: the 1:4 pair and the four sinks, common-centroid about XMN1
-# Every unit is the schematic's 4/2 um finger, so the four sinks, XMN1 and
-# the four parts of XMN2 see the same gradient about the centre.
+# NMOS row: the 1:4 pair and the sinks, common-centroid about XMN1
+# Every unit is the schematic's 4/2 um finger, so the first four sinks, XMN1
+# and the four parts of XMN2 see the same gradient about the centre. The fifth
+# sink, which only biases the over-range comparator, sits beside them.
 set n_y 14.0
 set n_row [mos_row sg13_hv_nmos $n_y [expr {$left + 1.5}] {
     DN1  4 2 1 VSS VSS VSS
@@ -40,6 +41,7 @@ set n_row [mos_row sg13_hv_nmos $n_y [expr {$left + 1.5}] {
     MN2D 4 2 1 VP  VN  VS
     MO3  4 2 1 IB3 VN  VSS
     MO4  4 2 1 IB4 VN  VSS
+    MO5  4 2 1 IB5 VN  VSS
     DN2  4 2 1 VSS VSS VSS
     MS3  4 1 1 SU  VN  VSS
     MS1  1 1 1 VP  SU  VN

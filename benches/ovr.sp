@@ -1,0 +1,76 @@
+* Over-range comparator behind the strap driver, with the loop's null limit
+
+.param cstrap=50p
+
+* Supplies, the comparator on its own
+Vdd VDD 0 {vdd}
+Vcmp VCMP 0 {vdd}
+Vss VSS 0 0
+
+* Bias sinks for the integrator, the driver and the comparator
+Ib3 ib3 VSS 10u
+Ib4 ib4 VSS 10u
+Ib5 ib5 VSS 10u
+
+* Integrator with a set input error, five times its op-amp's 3-sigma offset and more
+Ecopy INN 0 VMID 0 1
+Verr INP INN dc 60m
+Xint INP INN LFOUT VMID ib3 VDD VSS loop_filter
+
+* INT from a slow ramp about VMID, or from the integrator
+* The sweep runs from the ramp with the integrator cut off. The null limit then comes from
+* operating points with the integrator connected and pushed to each rail. Switching the
+* comparator with the integrator connected stopped the transient at random edges
+* ("timestep too small" on the integrator's bias node).
+* The ramp's slow legs of 1 mV/us cross each threshold both ways between 0.5 and 1.0 V
+* from VMID, which holds every corner's thresholds.
+Vramp RAMP INN pwl(0 0 20u 0 120u 0.5 620u 1.0 1120u 0.5 1220u -0.5 1720u -1.0 2220u -0.5 2320u 0)
+Rramp RAMP INT 1m
+Rloop LFOUT INT 1e12
+
+* Strap driver and its load, sense ports on the outputs
+Xdrv INT VMID VMID OUTP OUTN OUTP OUTN ib4 VDD VSS strap_driver
+Vmeas OUTP LA 0
+Rload LA LB 260
+Lstrap LB OUTN 20n
+Cpadp OUTP VSS {cstrap}
+Cpadn OUTN VSS {cstrap}
+
+* Comparator on INT, OVR into a logic input
+Xovr INT VMID OVR ib5 VCMP VSS ovr_comp
+Covr OVR VSS 50f
+
+* Wire loads between the blocks, the channel's estimates
+Cw_int INT VSS 30f
+Cw_vmid VMID VSS 40f
+Cw_ib3 ib3 VSS 60f
+Cw_ib4 ib4 VSS 60f
+Cw_ib5 ib5 VSS 60f
+
+.save v(INT) v(VMID) v(OVR) v(VDD) i(Vmeas)
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+
+* sweep the thresholds
+tran 0.5u 2320u 0 0.5u
+let istrap = i(Vmeas) * 1e3
+let vint = v(INT) - v(VMID)
+let ovr = v(OVR)
+let supply = v(VDD)
+wrdata ovr.txt istrap vint ovr supply
+
+* integrator in, driven to each rail
+alter Rramp resistance = 1e12
+alter Rloop resistance = 1m
+op
+let null_hi = i(Vmeas) * 1e3
+echo "null_hi $&null_hi" > nulls.txt
+alter Verr dc = -60m
+op
+let null_lo = -i(Vmeas) * 1e3
+echo "null_lo $&null_lo" >> nulls.txt
+.endc
+.end
