@@ -12,19 +12,25 @@ Ib3 ib3 VSS 10u
 Ib4 ib4 VSS 10u
 Ib5 ib5 VSS 10u
 
-* Integrator with a set input error, five times its op-amp's 3-sigma offset and more
-Ecopy INN 0 VMID 0 1
-Verr INP INN dc 60m
+* Integrator held linear for the sweep by a resistive feedback from its output
+* Switching the comparator stopped the transient ("timestep too small" on the integrator's
+* bias node) while the integrator sat at a rail, or while it drove INT.
+Vhalf INC 0 {vdd/2}
+Verr INP INC dc 0
+Rin INC INN 100k
+Rfb LFOUT INN 100k
 Xint INP INN LFOUT VMID ib3 VDD VSS loop_filter
 
-* INT from a slow ramp about VMID, or from the integrator
+* INT from a slow ramp about half the supply, or from the integrator
+* The ramp and the integrator's inputs are referred to an ideal half supply, because a copy
+* of VMID fed the comparator's own switching on VMID straight back into INT and the loop
+* filter, and one mismatch sample in 60 still stopped at an edge.
 * The sweep runs from the ramp with the integrator cut off. The null limit then comes from
-* operating points with the integrator connected and pushed to each rail. Switching the
-* comparator with the integrator connected stopped the transient at random edges
-* ("timestep too small" on the integrator's bias node).
+* operating points with the integrator connected and its feedback removed, pushed to each
+* rail by an input error of 60 mV, well above its op-amp's offset.
 * The ramp's slow legs of 1 mV/us cross each threshold both ways between 0.5 and 1.0 V
-* from VMID, which holds every corner's thresholds.
-Vramp RAMP INN pwl(0 0 20u 0 120u 0.5 620u 1.0 1120u 0.5 1220u -0.5 1720u -1.0 2220u -0.5 2320u 0)
+* from mid-supply, which holds every corner's thresholds.
+Vramp RAMP INC pwl(0 0 20u 0 120u 0.5 620u 1.0 1120u 0.5 1220u -0.5 1720u -1.0 2220u -0.5 2320u 0)
 Rramp RAMP INT 1m
 Rloop LFOUT INT 1e12
 
@@ -65,6 +71,9 @@ wrdata ovr.txt istrap vint ovr supply
 * integrator in, driven to each rail
 alter Rramp resistance = 1e12
 alter Rloop resistance = 1m
+alter Rfb resistance = 1e12
+alter Rin resistance = 1m
+alter Verr dc = 60m
 op
 let null_hi = i(Vmeas) * 1e3
 echo "null_hi $&null_hi" > nulls.txt

@@ -11,12 +11,12 @@ XRD2 VMID VSS VSS rppd w=1u l=212u
 XCD1 VMID VSS cap_cmim w=58u l=58u
 XCD2 VMID VSS cap_cmim w=58u l=58u
 
-* INT about VMID
-* Slow legs of 1 mV/us cross each threshold both ways, between 0.5 and 1.0 V from VMID,
-* which holds every corner's thresholds. INT then rests at VMID for the power reading and
-* steps to 0.25 VDD either side, past the 0.233 VDD trip.
+* INT about half the supply, as in the ovr testbench
+* Slow legs of 1 mV/us cross each threshold both ways, between 0.5 and 1.0 V from
+* mid-supply, which holds every corner's thresholds. INT then rests at mid-supply for the
+* power reading and steps to 0.25 VDD either side, past the 0.233 VDD trip.
 .param vstep={0.25*vdd}
-Ecopy INC 0 VMID 0 1
+Vhalf INC 0 {vdd/2}
 Vint INT INC pwl(0 0 20u 0 120u 0.5 620u 1.0 1120u 0.5 1220u -0.5 1720u -1.0 2220u -0.5
 + 2320u 0 2400u 0 2400.001u {vstep} 2450u {vstep} 2450.001u 0 2500u 0 2500.001u {-vstep} 2550u {-vstep})
 
