@@ -7,14 +7,23 @@ Vdd VDD 0 {vdd}
 Vcmp VCMP 0 {vdd}
 Vss VSS 0 0
 
+* The comparator's VMID from a decoupled divider like the loop filter's
+* The driver takes VMID from the loop filter as in the channel. A comparator on that VMID
+* stopped the transient at its edges in up to 16 mismatch samples of 60 ("timestep too small"
+* on the loop filter's bias node, or on VMID once the driver alone shared it). The two
+* dividers differ only by their mismatch, which widens the thresholds' spread in strap current
+* a little, toward a lower release and a higher trip.
+XRD1 VCMP VMIDC VSS rppd w=1u l=212u
+XRD2 VMIDC VSS VSS rppd w=1u l=212u
+XCD1 VMIDC VSS cap_cmim w=58u l=58u
+XCD2 VMIDC VSS cap_cmim w=58u l=58u
+
 * Bias sinks for the integrator, the driver and the comparator
 Ib3 ib3 VSS 10u
 Ib4 ib4 VSS 10u
 Ib5 ib5 VSS 10u
 
-* Integrator held linear for the sweep by a resistive feedback from its output
-* Switching the comparator stopped the transient ("timestep too small" on the integrator's
-* bias node) while the integrator sat at a rail, or while it drove INT.
+* Integrator, held linear for the sweep by a resistive feedback from its output
 Vhalf INC 0 {vdd/2}
 Verr INP INC dc 0
 Rin INC INN 100k
@@ -22,12 +31,11 @@ Rfb LFOUT INN 100k
 Xint INP INN LFOUT VMID ib3 VDD VSS loop_filter
 
 * INT from a slow ramp about half the supply, or from the integrator
-* The ramp and the integrator's inputs are referred to an ideal half supply, because a copy
-* of VMID fed the comparator's own switching on VMID straight back into INT and the loop
-* filter, and one mismatch sample in 60 still stopped at an edge.
 * The sweep runs from the ramp with the integrator cut off. The null limit then comes from
 * operating points with the integrator connected and its feedback removed, pushed to each
-* rail by an input error of 60 mV, well above its op-amp's offset.
+* rail by an input error of 60 mV, well above its op-amp's offset. The ramp and the
+* integrator's inputs are referred to an ideal half supply, not to a copy of VMID, which
+* would feed any step of VMID back into INT with no delay.
 * The ramp's slow legs of 1 mV/us cross each threshold both ways between 0.5 and 1.0 V
 * from mid-supply, which holds every corner's thresholds.
 Vramp RAMP INC pwl(0 0 20u 0 120u 0.5 620u 1.0 1120u 0.5 1220u -0.5 1720u -1.0 2220u -0.5 2320u 0)
@@ -43,7 +51,7 @@ Cpadp OUTP VSS {cstrap}
 Cpadn OUTN VSS {cstrap}
 
 * Comparator on INT, OVR into a logic input
-Xovr INT VMID OVR ib5 VCMP VSS ovr_comp
+Xovr INT VMIDC OVR ib5 VCMP VSS ovr_comp
 Covr OVR VSS 50f
 
 * Wire loads between the blocks, the channel's estimates

@@ -1,4 +1,4 @@
-# Over-range thresholds from a swept integrator
+# Over-range thresholds from a slow sweep of INT
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 

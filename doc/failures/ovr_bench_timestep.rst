@@ -15,14 +15,25 @@ trip, again on ib3.
 Cause
 -----
 
-Every stop came at a comparator edge while the loop filter's op-amp was ramping INT or sat
-saturated at a rail. No node was floating. The comparator alone, on an ideal ramp, never stopped.
+Every stop came at a comparator edge while another block shared a node with the comparator: the
+loop filter through INT, then the loop filter or the driver through VMID, which the comparator's
+threshold string is tied to, and which an ideal copy fed back into INT and the loop filter's
+inputs. No node was floating. The comparator alone, on an ideal ramp with a divider of its own,
+never stopped.
 
 Fix
 ---
 
 The testbench takes its bias from ideal 10 uA sinks with the channel's estimated wire loads on
-them, INT and VMID. INT comes from an ideal slow ramp about VMID while the loop filter is held
-linear by a resistive feedback and cut off from INT. The null limit then comes from two operating
-points with the loop filter connected, its feedback removed and an input error of +60 mV and then
--60 mV. The sample that had stopped ran to its end (trip 4.75 mA, null limit 9.91 mA, tt sample 3).
+them, INT and VMID. INT comes from an ideal slow ramp about an ideal half supply. The comparator
+takes its VMID from a decoupled divider of its own, like the loop filter's, while the driver keeps
+the loop filter's VMID as in the channel. The loop filter is held linear by a resistive feedback
+and cut off from INT during the sweep. The null limit then comes from two operating points with
+the loop filter connected, its feedback removed and an input error of +60 mV and then -60 mV.
+Each step on the way was run on the 60 mismatch samples of the three corners: holding the loop
+filter linear left one stopped sample, the half supply reference two, a divider shared by the
+driver and the comparator one (on VMID), and the comparator's own divider none.
+
+In the channel the comparator shares VMID with the loop filter and the driver. A whole-channel
+transient at tt that swept the field past the null limit on both sides, with OVR switching, ran
+to its end, but the over-range case at every corner is where a stop of this kind would show.
