@@ -110,8 +110,8 @@ signoff-%:
 
 # One-off runs at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
-crossings: kit osdi extract
-	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac flip \
+crossings: kit osdi cosim extract
+	signoff sim doc/crossings/crossings.toml noc chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac flip overrange static_field ovr \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # Long records on the model at each corner, outside CI, written to doc/records

@@ -5,8 +5,9 @@
 .include ip/loop_filter.spice
 .include ip/demflux.spice
 
-* flip and bridge offset defaults; a flip bench sets its own after including this file
+* flip, sequencer, package and bridge offset defaults; a bench sets its own after including this file
 .param flip_start=1 t_flip1=1 t_flip2=2 t_flip3=3 bridge_ratio=0
+.param sequencer=0 t_release=100u bond=0
 
 * IP supply and bridge excitation, fed apart so that the IP current reads alone
 * With powerup = 1 a transient starts with uic from all nodes at zero and powers up on the
@@ -26,15 +27,44 @@ Vclk clk_source 0 pulse({clk_held*vdd} {vdd*(1-(1-clk_held)*(1-powerup))} 1u 10n
 Rclk clk_source clk 1k
 Cclk clk 0 1p
 
-* FLIP through 1 kOhm, ramped with the supplies
+* FLIP through 1 kOhm, from the bench or from the sequencer
+.if (sequencer == 0)
+
+* bench FLIP, ramped with the supplies
 * It starts high (set state, loop straight) with flip_start = 1 and toggles with 10 ns edges
 * at t_flip1, t_flip2 and t_flip3.
 Vflip flip_source 0 dc {vdd*flip_start} pwl(0 {vdd*flip_start*(1-powerup)} 5u {vdd*flip_start}
 + {t_flip1} {vdd*flip_start} {t_flip1+10n} {vdd*(1-flip_start)}
 + {t_flip2} {vdd*(1-flip_start)} {t_flip2+10n} {vdd*flip_start}
 + {t_flip3} {vdd*flip_start} {t_flip3+10n} {vdd*(1-flip_start)})
+
+.else
+
+* sequencer RTL in Icarus, states of 2^4 periods, blank of 10, reset released at t_release
+* CLK, rst_n and OVR enter at mid-supply; FLIP, VALID and DONE leave at VDD levels.
+* OVR reaches the bridge through 1 kOhm and 1 pF like the other logic lines. Taken straight
+* from the pin with its 0.2 pF, the comparator's falling edge stopped the over-range case at
+* tt ("timestep too small", cause unrecorded).
+Vrst rst_n 0 dc 0 pwl(0 0 {t_release} 0 {t_release+10n} {vdd})
+Rovr ovr ovr_logic 1k
+Covr_logic ovr_logic 0 1p
+Arx [clk rst_n ovr_logic] [clk_d rst_d ovr_d] logic_in
+Aseq [clk_d rst_d ovr_d] [flip_d valid_d done_d] flip_seq
+Atx [flip_d valid_d done_d] [flip_source valid_source done_source] logic_out
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model flip_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/flip_seq_cosim.vvp"]
+Rvalid valid_source valid 1k
+Cvalid valid 0 1p
+Rdone done_source done 1k
+Cdone done 0 1p
+
+.endif
 Rflip flip_source flip 1k
 Cflip flip 0 1p
+
+* OVR into a level shifter and its wiring
+Covr ovr 0 0.2p
 
 * pulse supply from the board: 0.2 Ohm and 5 nH into a 4.7 uF reservoir
 Vsr_supply vsr_supply 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 5u {vdd})
@@ -63,7 +93,26 @@ Vbreak_n inn bridge_n dc 0 ac 0
 Ibreak_p 0 bridge_p dc 0 ac 0
 Ibreak_n 0 bridge_n dc 0 ac 0
 
-Xdut inp inn strp strn clk flip sro vsr vdd 0 demflux
+* bond wires on the supply and ground pins, 1 nH and 50 mOhm each, with bond = 1
+* The die's capacitance to the board keeps its common mode defined between the wires.
+.if (bond == 1)
+Lbond_vdd vdd vdd_bond 1n
+Rbond_vdd vdd_bond vdd_pin 50m
+Lbond_vss 0 vss_bond 1n
+Rbond_vss vss_bond vss_pin 50m
+Lbond_vsr vsr vsr_bond 1n
+Rbond_vsr vsr_bond vsr_pin 50m
+Lbond_vssr 0 vssr_bond 1n
+Rbond_vssr vssr_bond vssr_pin 50m
+Cdie vss_pin 0 2p
+.else
+Vbond_vdd vdd vdd_pin 0
+Vbond_vss 0 vss_pin 0
+Vbond_vsr vsr vsr_pin 0
+Vbond_vssr 0 vssr_pin 0
+.endif
+
+Xdut inp inn strp strn clk flip ovr sro vsr_pin vssr_pin vdd_pin vss_pin demflux
 
 * Start a held-clock operating point near mid-supply and the bias in its running state: the
 * loop has a very high DC gain, and without these hints two ss_cold mismatch samples found no

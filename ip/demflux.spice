@@ -1,10 +1,10 @@
 * Demflux readout channel
 
-.subckt demflux INP INN STRP STRN CLK FLIP SRO VSR VDD VSS
+.subckt demflux INP INN STRP STRN CLK FLIP OVR SRO VSR VSSR VDD VSS
 
 * clock and bias
 Xclock CLK ph1 ph1b ph2 ph2b VDD VSS clockgen
-Xbias ib1 ib2 ib3 ib4 VDD VSS bias
+Xbias ib1 ib2 ib3 ib4 ib5 VDD VSS bias
 
 * forward path
 Xchop_in INP INN amp_inp amp_inn ph1 ph1b ph2 ph2b VDD VSS chopper
@@ -21,8 +21,12 @@ Xswap int_out vmid drv_in drv_inb fph1 fph1b fph2 fph2b VDD VSS chopper
 * strap drive
 Xdrv drv_in drv_inb vmid STRP STRN STRP STRN ib4 VDD VSS strap_driver
 
-* set/reset pulse on each FLIP edge
-Xsr FLIP SRO VSR VDD VSS sr_driver
+* over-range flag: the integrator's output outside a window about VMID set by a string
+* across the supply, so that the thresholds move with VDD only
+Xovr int_out vmid OVR ib5 VDD VSS ovr_comp
+
+* set/reset pulse on each FLIP edge, returned on its own pin VSSR
+Xsr FLIP SRO VSR VSSR VDD VSS sr_driver
 
 * estimated wire loads between blocks
 Cw_amp_inp amp_inp VSS 15f
@@ -47,4 +51,5 @@ Cw_ib1 ib1 VSS 40f
 Cw_ib2 ib2 VSS 40f
 Cw_ib3 ib3 VSS 60f
 Cw_ib4 ib4 VSS 60f
+Cw_ib5 ib5 VSS 40f
 .ends demflux

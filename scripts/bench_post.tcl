@@ -391,6 +391,95 @@ proc task_flip {ratio} {
     figure wrong_state_ma [expr {[measure::period_mean $times $vout [expr {$t_set - $guard}] $chop_period $window_periods] / $target_slope}]
 }
 
+# Over-range case: a field step past the range and back, FLIP from the sequencer.
+# The output before the step is the set state's last whole periods; after the return it is
+# the fresh set's, so both carry the same offsets.
+proc task_overrange {} {
+    global chop_period target_slope
+    set columns [measure::read_columns [wave_file overrange.txt]]
+    foreach name {field vout flip ovr} {
+        if {![dict exists $columns $name]} {
+            error "overrange: overrange.txt has no column $name"
+        }
+    }
+    set times [dict get $columns time]
+    set vout [dict get $columns vout]
+    set field [dict get $columns field]
+    set t_end [lindex $times end]
+    set window_periods 4
+    set guard 1e-6
+
+    # field step and return at mid-height
+    set low [tcl::mathfunc::min {*}$field]
+    set high [tcl::mathfunc::max {*}$field]
+    if {$high - $low < 1.0} {
+        error "overrange: the field never steps ([format %.4g $low] to [format %.4g $high] G)"
+    }
+    set steps [measure::crossings $times $field [expr {($low + $high) / 2.0}]]
+    if {[lmap edge $steps {lindex $edge 1}] ne {rise fall}} {
+        error "overrange: the field must step up and back once, it gave '[lmap edge $steps {lindex $edge 1}]'"
+    }
+    lassign [lmap edge $steps {lindex $edge 0}] t_step t_return
+
+    # logic edges at half the logic high level
+    set level [expr {[tcl::mathfunc::max {*}[dict get $columns flip]] / 2.0}]
+    if {$level <= 0} {
+        error "overrange: FLIP never rises"
+    }
+    set ovr_edges [measure::crossings $times [dict get $columns ovr] $level]
+    set flip_edges [measure::crossings $times [dict get $columns flip] $level]
+    set ovr_rise [first_edge $ovr_edges rise $t_step]
+    set ovr_fall [first_edge $ovr_edges fall $t_return]
+    if {$ovr_rise eq "" || $ovr_rise > $t_return} {
+        error "overrange: OVR does not rise during the over-range"
+    }
+    if {$ovr_fall eq ""} {
+        error "overrange: OVR does not fall after the field's return"
+    }
+    figure ovr_rise_us [expr {1e6 * ($ovr_rise - $t_step)}]
+    figure ovr_fall_us [expr {1e6 * ($ovr_fall - $t_return)}]
+
+    # the set state before the step, then the fresh set after the return
+    set index 0
+    if {[measure::sample_at $times [dict get $columns flip] [expr {$t_step - $guard}] index] < $level} {
+        error "overrange: FLIP is not high before the step"
+    }
+    set t_fresh [first_edge $flip_edges rise $ovr_fall]
+    if {$t_fresh eq ""} {
+        error "overrange: no fresh set after OVR falls"
+    }
+    set fresh_sets 0
+    foreach edge $flip_edges {
+        lassign $edge t kind
+        if {$kind eq "rise" && $t > $t_return} {
+            incr fresh_sets
+        }
+    }
+    figure fresh_sets $fresh_sets
+    figure fresh_set_us [expr {1e6 * ($t_fresh - $ovr_fall)}]
+    set t_next [first_edge $flip_edges fall $t_fresh]
+    set t_after [expr {($t_next eq "" ? $t_end : $t_next) - $guard}]
+    if {$t_after - $t_fresh < 2 * $window_periods * $chop_period} {
+        error "overrange: the fresh set state of [format %.4g [expr {1e6 * ($t_after - $t_fresh)}]] us is too short to settle and measure"
+    }
+    set before [measure::period_mean $times $vout [expr {$t_step - $guard}] $chop_period $window_periods]
+    set after [measure::period_mean $times $vout $t_after $chop_period $window_periods]
+    figure before_g [expr {$before / $target_slope}]
+    figure after_g [expr {$after / $target_slope}]
+    figure return_mg [expr {1e3 * ($after - $before) / $target_slope}]
+}
+
+# Time of the first edge of a kind after t, or an empty string
+proc first_edge {edges kind t} {
+    foreach edge $edges {
+        lassign $edge t_edge edge_kind
+        if {$edge_kind eq $kind && $t_edge > $t} {
+            return $t_edge
+        }
+    }
+    return ""
+}
+
 # Set and reset pulses, one for each FLIP edge, with the output stage's switching
 # A gate counts as off below 0.3 V of gate-source drive, 0.15 V under the hv
 # devices' lowest threshold (0.45 V at 100 nA/um, ff at 85 C), where each output

@@ -671,5 +671,62 @@ test pulse-stuck-gate {a PMOS gate that never turns on fails} -body {
     post pulse
 } -returnCodes error -match glob -result {*never turns on*}
 
+# Over-range run: set state from 30 us, +2 G to 15 G at 170 us and back at 270 us.
+# OVR follows the step after rise_delay and the return after fall_delay; the sequencer
+# forces FLIP low 12 us after the step and sets again 120 us after OVR falls.
+proc write_overrange {e_before e_after rise_delay fall_delay {ovr_falls 1}} {
+    set t_step 170e-6
+    set t_return 270e-6
+    set t_ovr_fall [expr {$t_return + $fall_delay}]
+    set t_fresh [expr {$t_ovr_fall + 120e-6}]
+    set rows {}
+    for {set k 0} {$k <= 30000} {incr k} {
+        set t [expr {$k * 20e-9}]
+        set field [expr {$t >= $t_step && $t < $t_return ? 15.0 : 2.0}]
+        set ovr [expr {$t >= $t_step + $rise_delay && ($t < $t_ovr_fall || !$ovr_falls) ? 3.3 : 0.0}]
+        set flip [expr {($t >= 30e-6 && $t < $t_step + 12e-6) || $t >= $t_fresh ? 3.3 : 0.0}]
+        if {$t < $t_step} {
+            set g [expr {2.0 + $e_before}]
+        } elseif {$t < $t_fresh} {
+            set g 7.0
+        } else {
+            set g [expr {2.0 + $e_after + (-2.0 - 2.0 - $e_after) * exp(-($t - $t_fresh) / 8e-6)}]
+        }
+        set vout [expr {0.25 * $g + 0.4e-3 * [triangle $t]}]
+        lappend rows "$t $field $vout $flip $ovr"
+    }
+    write_table overrange.txt "time field vout flip ovr" $rows
+}
+
+test overrange-known {flag times, fresh set and return of a known over-range run} -body {
+    write_overrange 1e-3 2.5e-3 5e-6 30e-6
+    set f [post overrange]
+    list [near [dict get $f ovr_rise_us] 5.0 0.05] [near [dict get $f ovr_fall_us] 30.0 0.05] \
+        [dict get $f fresh_sets] [near [dict get $f fresh_set_us] 120.0 0.05] \
+        [near [dict get $f return_mg] 1.5 0.02] [near [dict get $f before_g] 2.001 1e-5]
+} -result {1 1 1 1 1 1}
+
+test overrange-sign {an output that returns low reads negative} -body {
+    write_overrange 2.5e-3 1e-3 8e-6 60e-6
+    set f [post overrange]
+    list [near [dict get $f return_mg] -1.5 0.02] [near [dict get $f ovr_rise_us] 8.0 0.05] \
+        [near [dict get $f ovr_fall_us] 60.0 0.05]
+} -result {1 1 1}
+
+test overrange-stuck {an OVR that never falls fails} -body {
+    write_overrange 0 0 5e-6 30e-6 0
+    post overrange
+} -returnCodes error -match glob -result {*OVR does not fall*}
+
+test overrange-no-column {a record without OVR fails} -body {
+    write_table overrange.txt "time field vout flip" {"0 2 0.5 0" "1e-6 2 0.5 0"}
+    post overrange
+} -returnCodes error -match glob -result {*no column ovr*}
+
+test overrange-no-step {a field that never steps fails} -body {
+    write_table overrange.txt "time field vout flip ovr" {"0 2 0.5 3.3 0" "1e-6 2 0.5 3.3 0" "2e-6 2 0.5 3.3 0"}
+    post overrange
+} -returnCodes error -match glob -result {*never steps*}
+
 file delete -force $work
 cleanupTests

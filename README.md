@@ -186,9 +186,11 @@ packages it needs).
 | STRP, STRN | out | strap drive; the strap and the 250 Ohm sense resistor sit in series between them |
 | CLK | in | 100 kHz chopping clock, 50 +- 1 % duty cycle |
 | FLIP | in | VDD-domain logic: high for the set state (loop straight), low for the reset state (loop crossed); each rising edge sends a set pulse and each falling edge a reset pulse |
+| OVR | out | VDD-domain logic: high while the strap current is outside the comparator's window about zero, whichever the sign, so the loop is near the end of its range or has lost null; it carries the chopping triangle, so sample it once a chopper period (the sequencer does) and never use it as a clock |
 | SRO | out | set/reset pulse output; the 1 uF series capacitor C_SR and the bridge's set/reset strap sit between it and ground |
-| VSR | supply | pulse supply, at VDD, with a 4.7 uF reservoir beside the IP; it carries the pulse current |
-| VDD, VSS | supply | 3.0 to 3.6 V |
+| VSR | supply | pulse supply, at VDD, with a 4.7 uF reservoir beside the IP; it carries the set pulse's current |
+| VSSR | supply | pulse return, at VSS on the board; the reset pulse, about 1 A, returns through it and not through VSS. Bond it apart from VSS, beside VSR |
+| VDD, VSS | supply | 3.0 to 3.6 V; VSS is the analog ground of the channel |
 
 The duty cycle of CLK matters: PH1 and PH2 copy it, and any imbalance turns the bridge
 amplifier's offset into residual offset (about 17 uV per percent at the bridge). Each strap pin may
@@ -217,6 +219,72 @@ costs 33 uA on average and a 1 kHz rate 3.3 mA (sr_pulse in the clean-clone run 
 2.99 uC at ss_cold and 3.59 uC at ff_hot). The pulse into the bench strap peaks at 0.88 to 1.07 A and stays
 above 0.5 A for 1.9 to 2.5 us over the corners, with no reverse current. With FLIP static the
 set/reset driver draws only leakage.
+
+## Flip sequencer
+
+`rtl/flip_seq.sv` is the logic that runs the flip mode in a chip: synthesisable SystemVerilog for
+the core domain on the kit's 1.2 V standard cells, clocked by CLK. FLIP and OVR cross between VDD
+and the core through the chip's level shifters, which are not part of this IP. The sequencer
+issues the first set after reset, flips at a chosen rate, tells the back end when the output may be
+averaged and when a reading is whole, and takes the channel out of an over-range.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | CLK, the chopper clock (100 kHz) |
+| rst_n | in | 1 | reset, asserted asynchronously, released through two flops |
+| state_log2 | in | 4 | each state lasts 2^N chopper periods, N from 4 to 12 (160 us to 41 ms); codes below 4 act as 4 and codes above 12 as 12 |
+| blank | in | 4 | periods blanked after each FLIP edge and after OVR falls (10 for 100 us); 0 acts as 1; a state must be longer than blank + 2 periods, so the longest blank at N = 4 is 13 |
+| ovr | in | 1 | the IP's OVR through a level shifter; synchronised by two flops |
+| flip | out | 1 | to the IP's FLIP through a level shifter: high for the set state |
+| valid | out | 1 | the output may be averaged: blank periods since the last FLIP edge, with OVR low throughout them |
+| done | out | 1 | one period wide at the FLIP edge that ends a state whose VALID stayed high up to that edge |
+
+Its rules, in rising CLK edges:
+
+| event | what the sequencer does |
+|---|---|
+| reset | FLIP, VALID and DONE low |
+| release seen at edge k | FLIP rises at edge k + 2: the first set, because the magnetization at power-up is unknown. OVR is ignored during the blank after this first set, while the loop leaves the rail of a wrong-state start |
+| 2^N periods after each FLIP edge | FLIP toggles; DONE is high for one period if VALID was high up to this edge; VALID falls |
+| blank periods after a FLIP edge, OVR low throughout | VALID rises |
+| OVR high at the second flop (two or three edges after OVR rises) | VALID falls, FLIP is driven low (a reset pulse if it was high) and held, no DONE |
+| OVR low for blank periods after that | FLIP rises, a fresh set, because a field that large can disturb the strips; states run on from there |
+
+To read a flip-averaged value with the sequencer, average the output while VALID is high and close
+that average at the next FLIP edge. Keep the average only if DONE strobes at that edge; a state cut
+by OVR gives no DONE and its average is dropped. Pair each kept set reading with the kept reset
+reading next to it: the field is their mean at 1 mA/G, and half their difference is the bridge
+offset.
+
+The self-checking testbench (`rtl/flip_seq_tb.sv`, bench flip_seq_tb) compares the RTL with a
+behavioural reference of these rules at every period, over reset and the first set, several N, the
+shortest state with the longest blank, codes below 4, an over-range in each state and inside a
+valid window, a reset in the middle of a state and random OVR pulses from a fixed seed. It checked
+35,207 periods with 0 failures, and 0 outputs were unknown just after each reset. The sequencer
+goes through the kit's stock OpenROAD flow for sg13g2 (`make flow`, `scripts/flip_seq_flow.tcl`,
+configuration in `flow/flip_seq/`), with the clock at 100 kHz and a 5 % derate:
+
+| figure | value |
+|---|---|
+| worst setup slack, slow corner | 7995.6 ns |
+| worst hold slack, fast corner (slow corner) | 0.260 ns (0.910 ns) |
+| routed violations | 0 |
+| standard-cell area | 4,104 um^2 in a die of 118 x 118 um |
+| cells | 294 placed (fill excluded), 26 of them flops and 51 hold buffers; 217 after synthesis |
+
+These figures come from the flow's run in the work on the sequencer (79 s wall on this machine);
+the sign-off run below reruns the flow and holds them to the locked rows. The picture of the
+placed block is `doc/images/flip_seq_layout.png`.
+
+## Over-range
+
+`ovr_comp` is a window comparator on the integrator's output against VMID. Its thresholds come from
+a string of rppd resistors across the supply, centred on VMID, so they move with VDD alone, as the
+strap current does for a given integrator swing. An NMOS pair watches the upper tap and a PMOS pair
+the lower; either side raises OVR. OVR shorts two units of the string on each side, which pulls
+both taps toward VMID for the release. In strap current at 3.3 V the comparator trips near 4.7 mA
+and releases near 4.3 mA, above the range's 3.55 mA peak (2 G, a 1 mV/V bridge offset at 85 C and
+the chopping triangle), and far below the 9.8 mA at which the loop loses null.
 
 ## Blocks
 
