@@ -126,3 +126,8 @@ Xdut inp inn strp strn clk flip ovr sro vsr_pin vssr_pin vdd_pin vss_pin demflux
 * generator, the phase 2 operating point of loop_ac at tt failed in ngspice's transient fallback
 * ("trouble with node clk") without this hint.
 .nodeset v(xdut.ph1)={clk_held*vdd} v(xdut.ph1b)={(1-clk_held)*vdd} v(xdut.ph2)={(1-clk_held)*vdd} v(xdut.ph2b)={clk_held*vdd}
+
+* Start the over-range comparator low, as it is with the loop at null. Its hysteresis makes it
+* bistable, and without this hint the held operating point of loop_ac at ff, -40 C, 3.6 V, bcs
+* failed in gmin and source stepping.
+.nodeset v(ovr)=0 v(xdut.xovr.ovrb)={vdd}

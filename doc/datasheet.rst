@@ -64,6 +64,11 @@ Ports
      - in
      - VDD-domain logic. High for the set state (loop straight), low for the reset state (loop
        crossed). A rising edge sends a set pulse and a falling edge a reset pulse
+   * - OVR
+     - out
+     - VDD-domain logic. High while the strap current is outside the over-range window, either
+       sign (trip 4.2 to 5.2 mA, release 3.8 to 4.7 mA over the corners). It carries the
+       chopping triangle: sample it once a chopper period and never use it as a clock
    * - SRO
      - out
      - Set/reset pulse output, into a 1 uF series capacitor (C_SR) and the bridge's set/reset
@@ -71,9 +76,13 @@ Ports
    * - VSR
      - supply
      - Pulse supply at the VDD level, with a 4.7 uF reservoir beside the IP
+   * - VSSR
+     - supply
+     - Pulse return, at VSS on the board. The reset pulse, about 1 A, returns through it and not
+       through the channel's ground; bond it apart from VSS, beside VSR
    * - VDD, VSS
      - supply
-     - 3.0 to 3.6 V
+     - 3.0 to 3.6 V; VSS is the channel's analog ground
 
 The duty cycle of CLK sets how well the bridge amplifier's offset cancels. PH1 and PH2 copy it,
 and each percent of imbalance leaves about 17 uV of residual offset at the bridge. The residual

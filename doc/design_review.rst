@@ -186,7 +186,12 @@ pending list of the sign-off until its part is built.
        85 C plus the chopping triangle), so it chattered and stayed high after an over-range.
      - high
      - Trip near 4.0 mA and release near 3.7 mA; recovery from 15 G to +2 G.
-     - Not yet done: the over-range comparator is not built (listed as ovr_comp).
+     - Met: project rows ovr_release, ovr_trip_margin and ovr_hysteresis on 20 mismatch samples
+       at tt, ss_cold and ff_hot (bench ovr); the lowest release is 3.84 mA at ss_cold. The
+       over-range case (+2 G, 15 G for 100 us, +2 G, FLIP from the sequencer's RTL) returns
+       within 2 mG of its value before the step at every corner (project rows overrange_flag,
+       overrange_clear, overrange_return, overrange_fresh_set) @R19RUN@. The model's recovery
+       is not built yet (listed as model-flip).
    * - R20
      - A shoot-through limit of 1 % of the pulse charge cannot catch a set/reset driver whose
        break-before-make is removed, which conducts only 0.2 to 3 nC.
@@ -238,6 +243,76 @@ pending list of the sign-off until its part is built.
      - low
      - Named variables, kept unless they take more than twice as long on the long records.
      - Not yet done: it comes with the model's flip (listed as model-flip).
+
+   * - R26
+     - A threshold near 0.65 V at the integrator cannot hold a 3.8 to 4.3 mA window: as a ratio
+       of VDD it moves 3.64 to 4.36 mA over the supply range, and from a bias current through a
+       resistor about 30 % over temperature.
+     - high
+     - Release at 3.6 mA or more and trip at least 0.5 mA below the strap current at which the
+       loop loses null, from a string across the supply.
+     - Met: the comparator's string runs from VDD to VSS through VMID, so its taps are ratios of
+       VDD like the strap current for a given swing. The bench ovr reads the loop's null limit
+       from operating points with the integrator at each rail (8.28 mA at worst, ss_cold) and
+       holds the trip at least 0.5 mA below it on every sample (4.01 mA of margin at worst).
+   * - R27
+     - An over-range in the set state restarted with a set while FLIP was already high: no
+       edge, no pulse, and VALID rose at once.
+     - medium
+     - On OVR the sequencer drives FLIP low and holds it; after blank periods with OVR low it
+       raises FLIP, a fresh set, and blanks again before VALID.
+     - Met: the sequencer's testbench (locked rows, bench flip_seq_tb) with an over-range in
+       each state and random OVR pulses, 0 failures; the over-range case with FLIP from the RTL
+       sees the fresh set at every corner (project row overrange_fresh_set) @R27RUN@.
+   * - R28
+     - A state of 2^3 periods with a blank of 10 never gives VALID, and codes 0 to 2 flip every
+       period or two.
+     - medium
+     - state_log2 from 4 to 12, lower codes clamped to 4; a state longer than blank + 2 periods.
+     - Met: the sequencer's testbench runs the shortest state with the longest legal blank and
+       codes below 4, 0 failures. A blank of 15 at N = 4 breaks the rule; the README gives 13
+       as the longest blank at N = 4.
+   * - R29
+     - A reading ended by OVR was counted although its tail was clipped.
+     - medium
+     - A one-period DONE strobe at the FLIP edge that ends a window whose VALID stayed high to
+       that edge; the back end keeps only those readings.
+     - Met: the sequencer's testbench with an over-range inside a valid window, 0 failures; the
+       planted fault flip_seq_valid_early (VALID one period early) is caught by its failure
+       count. The README says how to read a value with DONE.
+   * - R30
+     - With the over-range case, the sequencer and the comparator's sweeps, CI passes its
+       30-minute aim on 8 cores.
+     - medium
+     - CPU time per bench in the closing note; one over-range transient a corner; faults on
+       short benches; past 40 minutes, listed as budget-ci-time.
+     - Run: @R30RUN@
+   * - R31
+     - At ff, -40 C, 3.6 V, bcs, the whole channel with FLIP high and a static 1 G field
+       stopped ngspice at 66 us at a falling CLK edge.
+     - high
+     - Find the cause in the circuit or the fixture; keep the case as a run at the five
+       crossings.
+     - Run: the stop reproduces on the circuits of 37b2576, where most blocks were schematics.
+       It is a Newton failure at one point of the time grid, with the series node of the NAND
+       gates floating a little below ground; a few femtofarads anywhere let the run through,
+       and the drawn channel runs the case to its end ("Whole channel stopped at a falling CLK
+       edge with a static field"). The case stays as bench static_field in the crossings, with
+       loop_dc, the flip testbench and the over-range case @R31RUN@.
+   * - R32
+     - The set/reset pulse returned through the IP's only ground, so a 1 nH bond wire would
+       lift the analog ground by about 0.2 V at every edge.
+     - medium
+     - A pulse return pin VSSR beside VSR; bond wires of 1 nH and 50 mOhm on VDD, VSS, VSR and
+       VSSR in the flip and pulse testbenches.
+     - Met: the driver's output NMOS returns to VSSR, its pre-drivers stay on VDD and VSS. With
+       the bond wires every sr_pulse row and every flip row is met at every corner @R32RUN@. The
+       pulse testbench prints the pin excursions against the board: VSS moves +246 and -95 mV at
+       tt (+293 and -114 mV at ff_hot) on the pulse edges, from the gate charge of the output
+       devices through the pre-drivers, and VSSR itself -0.22 to +0.47 V, about twice the
+       review's estimate. The output stage's gates were slowed to 2 to 3 ns for it ("Set/reset
+       driver edges rang the bond wires"). No on-chip decoupling was added: 20 and 50 pF
+       between VDD and VSS only moved the ringing in the pulse testbench.
 
 Cases checked and found sound in the review: loop arithmetic, bridge slope, gain 50 from Rf and RG,
 the noise sum, the power sum, the common-mode chain at VDD/2, loop polarity in both held phases, no

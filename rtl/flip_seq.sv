@@ -60,15 +60,15 @@ module flip_seq (
     logic        start;
     logic        held;
     logic [11:0] age;
-    logic [3:0]  quiet;
+    logic [4:0]  quiet;            // periods with OVR low, up to blank + 3
 
     logic [11:0] age_next;
-    logic [3:0]  quiet_next;
+    logic [4:0]  quiet_next;
     logic        start_exempt;
 
     always_comb begin
         age_next     = age + 12'd1;
-        quiet_next   = ovr_sync ? 4'd0 : ((quiet == 4'd15) ? quiet : quiet + 4'd1);
+        quiet_next   = ovr_sync ? 5'd0 : ((quiet == 5'd31) ? quiet : quiet + 5'd1);
         start_exempt = start && ({8'd0, blank_used} > age_next);
     end
 
@@ -78,7 +78,7 @@ module flip_seq (
             start   <= 1'b0;
             held    <= 1'b0;
             age     <= 12'd0;
-            quiet   <= 4'd0;
+            quiet   <= 5'd0;
             flip    <= 1'b0;
             valid   <= 1'b0;
             done    <= 1'b0;
@@ -87,7 +87,7 @@ module flip_seq (
             running <= 1'b1;
             start   <= 1'b1;
             age     <= 12'd0;
-            quiet   <= 4'd0;
+            quiet   <= 5'd0;
             flip    <= 1'b1;
             valid   <= 1'b0;
             done    <= 1'b0;
@@ -95,11 +95,11 @@ module flip_seq (
             // FLIP held low until OVR has been low for the blank
             done  <= 1'b0;
             valid <= 1'b0;
-            if (quiet_next >= blank_used) begin
+            if (quiet_next >= {1'b0, blank_used}) begin
                 held  <= 1'b0;
                 flip  <= 1'b1;
                 age   <= 12'd0;
-                quiet <= 4'd0;
+                quiet <= 5'd0;
             end else begin
                 quiet <= quiet_next;
             end
@@ -110,19 +110,22 @@ module flip_seq (
             flip  <= 1'b0;
             valid <= 1'b0;
             done  <= 1'b0;
-            quiet <= 4'd0;
+            quiet <= 5'd0;
         end else if (age >= last_period) begin
             // Regular edge at the end of the state
+            // OVR reaches this logic two periods late, so the window closed two periods ago
+            // and DONE needs OVR low from blank periods before the close up to this edge.
             start <= 1'b0;
             flip  <= ~flip;
-            done  <= valid;
+            done  <= (quiet_next >= {1'b0, blank_used} + 5'd3);
             valid <= 1'b0;
             age   <= 12'd0;
-            quiet <= 4'd0;
+            quiet <= 5'd0;
         end else begin
             age   <= age_next;
             quiet <= quiet_next;
-            valid <= (quiet_next >= blank_used);
+            // VALID closes two periods before the edge, the synchroniser's delay
+            valid <= (quiet_next >= {1'b0, blank_used}) && (age_next <= last_period - 12'd2);
             done  <= 1'b0;
         end
     end

@@ -30,6 +30,7 @@ module flip_seq_tb;
     integer ref_since = 0;         // periods since the last FLIP edge
     integer ref_low = 0;           // periods with OVR low since the later of that edge and OVR's fall
     integer ref_flip = 0, ref_valid = 0, ref_done = 0;
+    integer ref_clean = 0;         // the window closed with VALID high and no OVR seen since
 
     function automatic integer state_length(input logic [3:0] code);
         integer n;
@@ -55,6 +56,7 @@ module flip_seq_tb;
         ref_flip = 0;
         ref_valid = 0;
         ref_done = 0;
+        ref_clean = 0;
     endtask
 
     task automatic ref_core(input integer sync_ovr);
@@ -91,17 +93,26 @@ module flip_seq_tb;
                     ref_valid = 0;
                     ref_done = 0;
                     ref_low = 0;
+                    ref_clean = 0;
                 end else if (since == length) begin
+                    // DONE only for a window that closed valid with OVR unseen up to this edge
                     ref_first = 0;
                     ref_flip = 1 - ref_flip;
-                    ref_done = ref_valid;
+                    ref_done = (ref_clean && !sync_ovr) ? 1 : 0;
                     ref_valid = 0;
                     ref_since = 0;
                     ref_low = 0;
+                    ref_clean = 0;
                 end else begin
+                    // the window closes two periods before the edge: the last valid period
+                    // is length - 3, and OVR sampled in it is seen two periods later
                     ref_since = since;
                     ref_low = sync_ovr ? 0 : ref_low + 1;
-                    ref_valid = (ref_low >= hold_off) ? 1 : 0;
+                    ref_valid = (ref_low >= hold_off && since <= length - 3) ? 1 : 0;
+                    if (since == length - 3)
+                        ref_clean = ref_valid;
+                    else if (sync_ovr)
+                        ref_clean = 0;
                     ref_done = 0;
                 end
             end
@@ -269,6 +280,15 @@ module flip_seq_tb;
         restart("ovr in reset, valid", 4'd5, 4'd10);
         ovr_pulse(34 + 15, 4);
         periods(120);
+
+        // Over-range rising as a set state's window closes: in its last valid period, and
+        // one period before the edge, after VALID has fallen; neither window earns DONE
+        restart("ovr as a window closes", 4'd5, 4'd10);
+        ovr_pulse(31, 1);
+        periods(100);
+        restart("ovr just before an edge", 4'd5, 4'd10);
+        ovr_pulse(33, 1);
+        periods(100);
 
         // Over-range inside the blank of a reset state, and one period before its end
         restart("ovr in reset, blank", 4'd6, 4'd10);

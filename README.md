@@ -25,7 +25,8 @@ difference is the bridge offset.
     +-- field seen = m (H_ext - I_strap x 1 G/mA) <-- strap 10 Ohm + 20 nH -- Rsense 250 Ohm <----------------+
     |
     +-- set/reset strap 2.5 Ohm + 10 nH <-- C_SR 1 uF <-- SRO <-- sr_driver <-- FLIP (clockgen from FLIP --> swap)
- bias (beta multiplier with start-up) --> 10 uA to each op-amp and the driver
+ bias (beta multiplier with start-up) --> 10 uA to each op-amp, the driver and ovr_comp
+ loop_filter output --> ovr_comp (window about VMID, taps on a string across the supply) --> OVR
 ```
 
 ## Results
@@ -233,11 +234,11 @@ averaged and when a reading is whole, and takes the channel out of an over-range
 | clk | in | 1 | CLK, the chopper clock (100 kHz) |
 | rst_n | in | 1 | reset, asserted asynchronously, released through two flops |
 | state_log2 | in | 4 | each state lasts 2^N chopper periods, N from 4 to 12 (160 us to 41 ms); codes below 4 act as 4 and codes above 12 as 12 |
-| blank | in | 4 | periods blanked after each FLIP edge and after OVR falls (10 for 100 us); 0 acts as 1; a state must be longer than blank + 2 periods, so the longest blank at N = 4 is 13 |
+| blank | in | 4 | periods blanked after each FLIP edge and after OVR falls (10 for 100 us); 0 acts as 1; the valid window is 2^N - blank - 2 periods, so a state must be longer than blank + 2 periods and the longest blank at N = 4 is 13 |
 | ovr | in | 1 | the IP's OVR through a level shifter; synchronised by two flops |
 | flip | out | 1 | to the IP's FLIP through a level shifter: high for the set state |
-| valid | out | 1 | the output may be averaged: blank periods since the last FLIP edge, with OVR low throughout them |
-| done | out | 1 | one period wide at the FLIP edge that ends a state whose VALID stayed high up to that edge |
+| valid | out | 1 | the output may be averaged: blank periods since the last FLIP edge with OVR low throughout them, until two periods before the next edge |
+| done | out | 1 | one period wide at the FLIP edge that ends a state whose window closed with VALID high and with OVR, as the synchroniser passes it, low up to that edge |
 
 Its rules, in rising CLK edges:
 
@@ -245,34 +246,36 @@ Its rules, in rising CLK edges:
 |---|---|
 | reset | FLIP, VALID and DONE low |
 | release seen at edge k | FLIP rises at edge k + 2: the first set, because the magnetization at power-up is unknown. OVR is ignored during the blank after this first set, while the loop leaves the rail of a wrong-state start |
-| 2^N periods after each FLIP edge | FLIP toggles; DONE is high for one period if VALID was high up to this edge; VALID falls |
+| 2^N - 2 periods after each FLIP edge | VALID falls: the window closes two periods early, the synchroniser's delay, so that an OVR that rose inside the window reaches the logic before the edge |
+| 2^N periods after each FLIP edge | FLIP toggles; DONE is high for one period if VALID was high when the window closed and no OVR has been seen since |
 | blank periods after a FLIP edge, OVR low throughout | VALID rises |
 | OVR high at the second flop (two or three edges after OVR rises) | VALID falls, FLIP is driven low (a reset pulse if it was high) and held, no DONE |
 | OVR low for blank periods after that | FLIP rises, a fresh set, because a field that large can disturb the strips; states run on from there |
 
-To read a flip-averaged value with the sequencer, average the output while VALID is high and close
-that average at the next FLIP edge. Keep the average only if DONE strobes at that edge; a state cut
-by OVR gives no DONE and its average is dropped. Pair each kept set reading with the kept reset
+To read a flip-averaged value with the sequencer, average the output over the chopper periods in
+which VALID is high, starting afresh whenever VALID rises, and hold that average when VALID falls.
+Keep it only if DONE strobes at the FLIP edge that follows; a window cut by OVR, or one in whose last
+periods OVR rose, gives no DONE and its average is dropped. Pair each kept set reading with the kept reset
 reading next to it: the field is their mean at 1 mA/G, and half their difference is the bridge
 offset.
 
 The self-checking testbench (`rtl/flip_seq_tb.sv`, bench flip_seq_tb) compares the RTL with a
 behavioural reference of these rules at every period, over reset and the first set, several N, the
 shortest state with the longest blank, codes below 4, an over-range in each state and inside a
-valid window, a reset in the middle of a state and random OVR pulses from a fixed seed. It checked
-35,207 periods with 0 failures, and 0 outputs were unknown just after each reset. The sequencer
-goes through the kit's stock OpenROAD flow for sg13g2 (`make flow`, `scripts/flip_seq_flow.tcl`,
+valid window and as a window closes, a reset in the middle of a state and random OVR pulses from a
+fixed seed. It checked 35,483 periods with 0 failures, and 0 outputs were unknown just after each
+reset (`tclsh scripts/flip_seq_tb.tcl` on the sequencer as committed). The sequencer goes through the kit's stock OpenROAD flow for sg13g2 (`make flow`, `scripts/flip_seq_flow.tcl`,
 configuration in `flow/flip_seq/`), with the clock at 100 kHz and a 5 % derate:
 
 | figure | value |
 |---|---|
-| worst setup slack, slow corner | 7995.6 ns |
-| worst hold slack, fast corner (slow corner) | 0.260 ns (0.910 ns) |
+| worst setup slack, slow corner | 7996.1 ns |
+| worst hold slack, fast corner (slow corner) | 0.258 ns (0.905 ns) |
 | routed violations | 0 |
-| standard-cell area | 4,104 um^2 in a die of 118 x 118 um |
-| cells | 294 placed (fill excluded), 26 of them flops and 51 hold buffers; 217 after synthesis |
+| standard-cell area | 4,716 um^2 in a die of 126 x 126 um |
+| cells | 354 placed (fill excluded), 27 of them flops and 56 hold delay cells; 275 after synthesis |
 
-These figures come from the flow's run in the work on the sequencer (79 s wall on this machine);
+These figures come from `make flow` on the sequencer as committed (95 s wall on this machine);
 the sign-off run below reruns the flow and holds them to the locked rows. The picture of the
 placed block is `doc/images/flip_seq_layout.png`.
 
@@ -299,7 +302,9 @@ the chopping triangle), and far below the 9.8 mA at which the loop loses null.
 | strap_driver | `ip/strap_driver.spice`, `layout/strap_driver.tcl` | fully differential, degenerated NMOS pair, class-AB outputs, triode-sensed common mode, 6.15 mA/V; its input string's second end (INB) and its common-mode reference (VCM) are pins of their own |
 | swap | `ip/demflux.spice` | a third chopper, clocked by a second clockgen from FLIP, passes the integrator output and VMID to the driver straight when FLIP is high and crossed when it is low |
 | sr_driver | `ip/sr_driver.spice`, `layout/sr_driver.tcl` | push-pull half bridge from VSR to its own pulse return VSSR (0.5 to 0.6 Ohm a side) with break-before-make gate chains from FLIP on VDD and VSS |
-| bias | `ip/bias.spice`, `layout/bias.tcl`, `layout/common/rows.tcl` | 10 uA beta multiplier with start-up, four sinks, drawn |
+| ovr_comp | `ip/ovr_comp.spice`, `layout/ovr_comp.tcl` | over-range window comparator on the integrator's output: NMOS and PMOS pairs against the taps of an rppd string across the supply through VMID, hysteresis by shorting two units a side, drawn with common-centroid input pairs and the string interleaved between dummies |
+| flip_seq | `rtl/flip_seq.sv`, `flow/flip_seq/` | the flip sequencer in synthesisable SystemVerilog, for the chip's core domain; taken through the kit's stock OpenROAD flow |
+| bias | `ip/bias.spice`, `layout/bias.tcl`, `layout/common/rows.tcl` | 10 uA beta multiplier with start-up, five sinks, drawn |
 
 The bridge itself is a bench model in Verilog-A (`models/amr_bridge.va`): four strips, the strap
 (10 Ohm + 20 nH), a settable offset and the strips' thermal noise, the set/reset strap (2.5 Ohm +
@@ -319,9 +324,13 @@ carries the spectra and sweeps that are too long for the transistors.
 ## Benches
 
 Whole-channel benches share one fixture (`benches/channel.inc`): the bridge, the strap and sense
-resistor, the clock and FLIP through 1 kOhm with 10 ns edges, pad capacitance, C_SR, and the VSR
-supply through 0.2 Ohm and 5 nH into a 4.7 uF reservoir. Every bench but flip holds FLIP high with
-the magnetization set (m0 = +1). Chopping transients
+resistor, the clock and FLIP through 1 kOhm with 10 ns edges, pad capacitance, C_SR, the VSR
+supply through 0.2 Ohm and 5 nH into a 4.7 uF reservoir, and OVR's 0.2 pF of wiring. Every bench
+but flip and overrange holds FLIP high with the magnetization set (m0 = +1). Those two take FLIP
+from the sequencer's RTL (`rtl/flip_seq_cosim.sv`, built by `make cosim`) through ngspice's
+d_cosim with Icarus: CLK, the reset and OVR (through 1 kOhm and 1 pF) enter it at half the
+supply, and FLIP, VALID and DONE leave it at VDD levels through 1 kOhm. They also put each of VDD,
+VSS, VSR and VSSR on a 1 nH, 50 mOhm bond wire, with 2 pF from the die's substrate to the board. Chopping transients
 start from zero and power up on a 5 us supply ramp, because ngspice finds the loop's operating
 point only by luck ("Whole-channel transient stalled inside an rppd"). The held benches (loop_ac,
 noise, noise_density) load the circuit afresh before each small-signal analysis, because a second
@@ -350,7 +359,11 @@ LVS in the blocks' own configurations, and the merge has its own tests.
 | chopper_offset | chopped residual offset of the chopper with its clock generator (no row) |
 | loop_filter_ac | integrator R x C and DC gain in place, for the model |
 | sr_pulse | set/reset driver into the bench strap, C_SR and VSR network, each supply pin on a 1 nH, 50 mOhm bond wire: peak current, time above 0.5 A, reverse current, dead time and crowbar charge on each edge, on resistance, charge and energy per set/reset cycle, VDD and VSS pin excursions against the board on each edge (no row) |
-| flip | whole channel at +2 G with a 1 mV/V bridge offset: power-up in the wrong state (magnetization set, FLIP low) held 100 us, then set, reset and set; recovery, flip offset, settling, bridge offset read back, repeat of the set state |
+| flip | whole channel at +2 G with a 1 mV/V bridge offset, FLIP from the sequencer's RTL in Icarus through ngspice's d_cosim, states of 2^4 periods, each supply pin on a bond wire: power-up in the wrong state (magnetization set, FLIP low) with the sequencer held in reset to 100 us, then its set, reset and set; recovery, flip offset, settling, bridge offset read back, repeat of the set state |
+| overrange | whole channel, FLIP from the sequencer, bond wires: +2 G, then 15 G for 100 us, then +2 G; OVR's delay after the step and after the return, the sequencer's fresh sets, the output in the fresh set state against its value before the step |
+| ovr | the comparator behind the strap driver and its strap load, the integrator node swept slowly both ways: trip, release and hysteresis in strap current; the loop's null limit from operating points with the integrator at each rail |
+| flip_seq_tb | the sequencer's self-checking testbench in Icarus: failures against the reference of the rules, and outputs unknown after reset (no corners: logic) |
+| flip_seq_flow | the sequencer through the stock OpenROAD flow: setup and hold slack at the slow and fast corners, routed violations (no corners: the flow has its own) |
 | noise_density | input-referred noise density with phase 1 held, for the datasheet (no row) |
 | model | block benches at the corner (bridge amplifier, loop filter, op-amp, clock, driver), then the model: SFDR of a 1 G, 1 kHz field from 100 Hz to 20 kHz and its sensitivity error |
 | agreement | the same block benches at tt, a short whole-channel run over -1 and +1 G, and the model over the same plateaus: their sensitivity difference |
