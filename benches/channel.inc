@@ -42,12 +42,7 @@ Vflip flip_source 0 dc {vdd*flip_start} pwl(0 {vdd*flip_start*(1-powerup)} 5u {v
 
 * sequencer RTL in Icarus, states of 2^4 periods, blank of 10, reset released at t_release
 * CLK, rst_n and OVR enter at mid-supply; FLIP, VALID and DONE leave at VDD levels.
-* OVR reaches the bridge through 1 kOhm and 1 pF like the other logic lines. Taken straight
-* from the pin with its 0.2 pF, the comparator's falling edge stopped the over-range case at
-* tt ("timestep too small", cause unrecorded).
 Vrst rst_n 0 dc 0 pwl(0 0 {t_release} 0 {t_release+10n} {vdd})
-Rovr ovr ovr_logic 1k
-Covr_logic ovr_logic 0 1p
 Arx [clk rst_n ovr_logic] [clk_d rst_d ovr_d] logic_in
 Aseq [clk_d rst_d ovr_d] [flip_d valid_d done_d] flip_seq
 Atx [flip_d valid_d done_d] [flip_source valid_source done_source] logic_out
@@ -63,8 +58,13 @@ Cdone done 0 1p
 Rflip flip_source flip 1k
 Cflip flip 0 1p
 
-* OVR into a level shifter and its wiring
+* OVR into its wiring and, through 1 kOhm and 1 pF like the other logic lines, a level
+* shifter, which the sequencer's bridge stands for when it runs. Taken straight from the pin
+* with its 0.2 pF, the comparator's falling edge stopped the over-range case at tt ("timestep
+* too small", cause unrecorded).
 Covr ovr 0 0.2p
+Rovr ovr ovr_logic 1k
+Covr_logic ovr_logic 0 1p
 
 * pulse supply from the board: 0.2 Ohm and 5 nH into a 4.7 uF reservoir
 Vsr_supply vsr_supply 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 5u {vdd})

@@ -3,9 +3,10 @@ Demflux at the crossings
 
 The sign-off corners pair slow process with low supply and cold, and fast process with high supply
 and heat. The specification's ranges also allow the crossings below, and each block's shortest
-bench and the whole channel's loop_dc, loop_ac and flip testbenches were run there once, outside
-CI, on the extracted blocks. The corners are added to the sign-off configuration by
-``doc/crossings/crossings.toml``, and ``make crossings`` repeats the runs.
+bench, the over-range comparator's bench, and the whole channel's loop_dc, loop_ac, flip,
+over-range and static-field testbenches were run there once, outside CI, on the extracted blocks.
+The corners are added to the sign-off configuration by ``doc/crossings/crossings.toml``, and
+``make crossings`` repeats the runs.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +46,16 @@ Results
 -------
 
 Every figure comes from one run, ``make crossings`` (``signoff sim doc/crossings/crossings.toml noc
-chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac flip --corner
-ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --samples 0``), on the circuits of commit e5dae76 with every block
-drawn and extracted, which took 13.4 minutes on 8 cores and 86.5 CPU-minutes. Every run reached its
-end. A bold figure misses the budget named in its row, and these misses are why the command exits
-with an error.
+chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac flip overrange static_field ovr
+--corner ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --samples 0``), on the circuits of commit
+48571d4 with every block drawn and extracted and the over-range comparator in the channel, which
+took 55.9 minutes on 8 cores and 336 CPU-minutes, with one exception: loop_ac at ff_cold_high gave
+no figure in that run, because its held operating point was not found, and its figures below come
+from a rerun of that bench alone once the fixture hinted the comparator's state ("Held operating
+point lost once the over-range comparator joined the channel"). Every other run reached its end but
+the over-range case at ss_bcs (below). A bold figure misses the budget named in its row, and these
+misses, with the stopped run, are why the command exits with an error. The block figures and
+loop_dc are those of the run on e5dae76, before the comparator was added, to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +147,8 @@ with an error.
    * - loop_dc nonlin_pctfs (0.1 max)
      - 0.0148
      - 0.0003
-     - 0.000006
      - 0.000003
+     - 0.000002
      - 0.0034
    * - loop_ac bw_khz, chopping step (10 min)
      - 16.0
@@ -242,16 +248,16 @@ Referred to the bridge through 50 eta that is about 45 uV against the 35 uV that
 gives the loop filter's op-amp. The offset row, which holds the whole channel over its own
 samples, is met at every corner. The miss stays listed.
 
-Flip mode at the crossings
---------------------------
+Flip mode, over-range and a static field at the crossings
+---------------------------------------------------------
 
-The flip testbench starts the channel in the wrong state (magnetization set, FLIP low), which
-drives the loop to its rails for 100 us, and then sets, resets and sets again with +2 G and a
-1 mV/V bridge offset. A loop driven into saturation had stopped ngspice at ff, -40 C, 3.6 V
-before, so the testbench was run once at every crossing (``signoff sim
-doc/crossings/crossings.toml flip --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
---samples 0``, in the run above). Every run reached its end, ff_cold_high included, and every
-figure holds the limits of the flip rows.
+The flip testbench starts the channel in the wrong state (magnetization set, FLIP low) with the
+sequencer's RTL held in reset, which drives the loop to its rails for 100 us; the sequencer then
+sets, resets and sets again with +2 G and a 1 mV/V bridge offset, every supply pin on a 1 nH,
+50 mOhm bond wire. The over-range case steps the field from +2 G to 15 G for 100 us and back,
+FLIP from the sequencer. The static-field case holds FLIP high and 1 G for 200 us, the case that
+stopped ngspice at ff_cold_high at 66 us on the circuits of 37b2576 ("Whole channel stopped at a
+falling CLK edge with a static field"). All come from the run above.
 
 .. list-table::
    :header-rows: 1
@@ -262,46 +268,118 @@ figure holds the limits of the flip rows.
      - ff_cold_high
      - ss_bcs
      - ff_wcs
-   * - start_recover_us (200 max)
-     - 95.5
-     - 63
-     - 39.5
-     - 45.5
-     - 82.5
-   * - flip_offset_mg (+-2)
-     - -0.297
-     - -0.021
-     - -0.001
-     - -0.001
-     - -0.051
-   * - flip_settle_us (100 max)
-     - 80.5
+   * - flip start_recover_us (200 max)
+     - 95
+     - 62.5
+     - 39
+     - 45
+     - 82
+   * - flip flip_offset_mg (+-2)
+     - -0.013
+     - -0.008
+     - 0.017
+     - 0.006
+     - 0.012
+   * - flip flip_settle_us (100 max)
+     - 81.5
      - 54.5
      - 33
-     - 38.5
-     - 68.5
-   * - offset_readback_pct (+-2)
-     - 0.065
-     - 0.116
-     - 0.023
-     - 0.020
-     - 0.068
-   * - set_repeat_mg (+-1)
-     - -0.415
-     - -0.003
-     - 0.0001
+     - 38
+     - 68
+   * - flip offset_readback_pct (+-2)
+     - 0.029
+     - 0.076
+     - -0.025
+     - -0.012
+     - 0.021
+   * - flip set_repeat_mg (+-1)
+     - -0.050
+     - -0.00006
      - -0.00004
-     - -0.063
-   * - wrong_state_ma (no limit)
+     - -0.000006
+     - -0.004
+   * - flip wrong_state_ma (no limit)
      - -8.77
-     - -8.93
-     - -10.83
+     - -8.92
+     - -10.85
      - -8.77
-     - -10.72
+     - -10.74
+   * - overrange ovr_rise_us (10 max)
+     - 2.88
+     - 1.97
+     - 1.59
+     - **stopped**
+     - 3.16
+   * - overrange ovr_fall_us (100 max)
+     - 19.5
+     - 12.8
+     - 2.63
+     - **stopped**
+     - 6.60
+   * - overrange return_mg (+-2)
+     - -0.191
+     - -0.0005
+     - -0.00002
+     - **stopped**
+     - -0.025
+   * - overrange fresh_sets (1 min)
+     - 1
+     - 1
+     - 1
+     - **stopped**
+     - 1
+   * - static_field vout_g at 1 G
+     - 1.0007
+     - 1.0014
+     - 1.0002
+     - 1.0002
+     - 1.0008
+   * - ovr trip_ma, lower side
+     - 4.27
+     - 4.27
+     - 5.12
+     - 4.27
+     - 5.12
+   * - ovr release_ma, lower side (3.6 min)
+     - 3.92
+     - 3.92
+     - 4.70
+     - 3.91
+     - 4.69
+   * - ovr null_limit_ma
+     - 8.63
+     - 8.91
+     - 10.84
+     - 8.48
+     - 10.72
+   * - ovr trip_margin_ma (0.5 min)
+     - 4.36
+     - 4.65
+     - 5.72
+     - 4.21
+     - 5.60
 
-The slowest case is ss_hot_low, where the loop crosses over lowest (16.0 kHz in the chopping
-step). There the two set states differ by 0.4 mG and the average is 0.30 mG off, both within
-their limits, because the 120 us states of the testbench leave the slower loop less margin to
-settle. In the wrong state the strap current runs to the driver's output swing, 8.8 to 10.8 mA,
-which is beyond its linear range of 4.3 mA. The loop leaves that rail within 100 us of the set
-edge at every crossing.
+Against the testbench with FLIP from a bench source, states of 120 us and no bond wires (the run on
+e5dae76), the flip figures moved by at most 0.4 mG, 1 us and 0.05 % of read-back offset. The largest
+changes are at ss_hot_low, the second set state against the first (-0.415 mG then, -0.050 mG now)
+and the flip offset (-0.297 then, -0.013 mG now), where the sequencer's states of 160 us leave the
+slow loop longer to settle. The slowest case is still ss_hot_low, where the loop
+crosses over lowest (16.0 kHz in the chopping step). In the wrong state the strap current runs to
+the driver's output swing, 8.8 to 10.8 mA, beyond its linear range of 4.3 mA, and OVR is high; the
+sequencer ignores OVR for the blank after its first set, and the loop leaves the rail within 100 us
+of that edge at every crossing. The static field reads within 1.4 mG of 1 G at every crossing.
+
+The comparator's thresholds follow the supply, as designed: 4.27 mA at 3.0 V and 5.12 mA at 3.6 V,
+whatever the process and temperature. The release at 3.0 V, 3.91 mA, clears the range's 3.55 mA
+peak, and the trip stays more than 4 mA below the loop's null limit.
+
+The over-range case at ss_bcs stopped at 201.86 us, "timestep too small" with no node named. The
+field had been at 15 G for 30 us; the sequencer had ended the set state at 191 us and held FLIP low,
+and in the reset state the loop was winding the integrator's output down toward VSS, 35 mV from it
+at the stop. A rerun with the internal nodes of the integrator's op-amp saved stopped at the same
+time with none of them at a rail (the second stage's input at 2.23 V of 3.0 V, the folded nodes near
+0.8 V), and a rerun with the strap driver's internal nodes saved showed its STRN output 0.12 V
+from VSS, its input 35 mV from VSS and no internal node at a rail; a rerun with the sequencer's
+output edges at 10 ns in place of 1 ns stopped at the same time. The cause is not found, and the miss is listed in the pending list as
+crossing-overrange-ss_bcs. The same case runs to its end at the three sign-off corners and the
+other four crossings.

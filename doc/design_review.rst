@@ -190,7 +190,9 @@ pending list of the sign-off until its part is built.
        at tt, ss_cold and ff_hot (bench ovr); the lowest release is 3.84 mA at ss_cold. The
        over-range case (+2 G, 15 G for 100 us, +2 G, FLIP from the sequencer's RTL) returns
        within 2 mG of its value before the step at every corner (project rows overrange_flag,
-       overrange_clear, overrange_return, overrange_fresh_set) @R19RUN@. The model's recovery
+       overrange_clear, overrange_return, overrange_fresh_set); in the clean-clone run of
+       4ce4eea OVR rose 2.1 to 2.2 us after the step, fell 3.9 to 14.4 us after the return,
+       and the output came back within 0.001 mG. The model's recovery
        is not built yet (listed as model-flip).
    * - R20
      - A shoot-through limit of 1 % of the pulse charge cannot catch a set/reset driver whose
@@ -235,8 +237,9 @@ pending list of the sign-off until its part is built.
      - Run the flip testbench once at the five crossings; find and fix the cause where a run
        stops.
      - Run: the flip testbench ran to its end at all five crossings, ff_cold_high included, and
-       met every flip limit there ("Demflux at the crossings"). No run stopped, so no change was
-       needed.
+       met every flip limit there ("Demflux at the crossings"), on the circuits of e5dae76 and
+       again with the sequencer and bond wires on those of 48571d4. The over-range case, which
+       also saturates the loop, stopped at ss_bcs (listed as crossing-overrange-ss_bcs; see R31).
    * - R25
      - The model keeps its per-step values in array words and no longer reads like its
        equations.
@@ -263,7 +266,10 @@ pending list of the sign-off until its part is built.
        raises FLIP, a fresh set, and blanks again before VALID.
      - Met: the sequencer's testbench (locked rows, bench flip_seq_tb) with an over-range in
        each state and random OVR pulses, 0 failures; the over-range case with FLIP from the RTL
-       sees the fresh set at every corner (project row overrange_fresh_set) @R27RUN@.
+       sees the fresh set at every corner (project row overrange_fresh_set, clean-clone run of
+       4ce4eea). An over-range that rose in a window's last periods reached the logic only after
+       the edge that ends it, so the window now closes two periods before that edge, and DONE
+       needs OVR low up to the edge; the testbench has a case for each.
    * - R28
      - A state of 2^3 periods with a blank of 10 never gives VALID, and codes 0 to 2 flip every
        period or two.
@@ -286,7 +292,13 @@ pending list of the sign-off until its part is built.
      - medium
      - CPU time per bench in the closing note; one over-range transient a corner; faults on
        short benches; past 40 minutes, listed as budget-ci-time.
-     - Run: @R30RUN@
+     - Run: the clean-clone run of 4ce4eea took 83.2 minutes on 8 cores and 411 CPU-minutes
+       (user 24562 s, system 123 s), listed as budget-ci-time. Each whole-channel transient
+       with the sequencer and the bond wires took 21 to 25 CPU-minutes (six flip runs, three
+       over-range runs). That run ended in SIGNOFF FAIL: the sequencer's flow stopped under
+       make's options ("Sequencer's flow stopped at the floorplan under make check"), the
+       agreement bench's cell list lacked the comparator, both mended since, and the noise
+       bench found no operating point with phase 2 held at ss_cold (listed).
    * - R31
      - At ff, -40 C, 3.6 V, bcs, the whole channel with FLIP high and a static 1 G field
        stopped ngspice at 66 us at a falling CLK edge.
@@ -298,7 +310,11 @@ pending list of the sign-off until its part is built.
        gates floating a little below ground; a few femtofarads anywhere let the run through,
        and the drawn channel runs the case to its end ("Whole channel stopped at a falling CLK
        edge with a static field"). The case stays as bench static_field in the crossings, with
-       loop_dc, the flip testbench and the over-range case @R31RUN@.
+       loop_dc, the flip testbench and the over-range case. On the circuits of 48571d4
+       (``make crossings``) the static field read within 1.4 mG of 1 G at all five crossings,
+       ff_cold_high included, loop_dc and the flip testbench met every limit at all five, and
+       the over-range case met its rows at four; at ss_bcs it stopped at 201.86 us with the
+       integrator winding toward VSS, cause not found (listed as crossing-overrange-ss_bcs).
    * - R32
      - The set/reset pulse returned through the IP's only ground, so a 1 nH bond wire would
        lift the analog ground by about 0.2 V at every edge.
@@ -306,7 +322,9 @@ pending list of the sign-off until its part is built.
      - A pulse return pin VSSR beside VSR; bond wires of 1 nH and 50 mOhm on VDD, VSS, VSR and
        VSSR in the flip and pulse testbenches.
      - Met: the driver's output NMOS returns to VSSR, its pre-drivers stay on VDD and VSS. With
-       the bond wires every sr_pulse row and every flip row is met at every corner @R32RUN@. The
+       the bond wires every sr_pulse row and every flip row is met at every corner (clean-clone
+       run of 4ce4eea: recovery 66.5 us, flip offset 0.010 mG and settling 55 us at worst,
+       against 67 us, -0.015 mG and 55.5 us without them in the run of 1604e7e). The
        pulse testbench prints the pin excursions against the board: VSS moves +246 and -95 mV at
        tt (+293 and -114 mV at ff_hot) on the pulse edges, from the gate charge of the output
        devices through the pre-drivers, and VSSR itself -0.22 to +0.47 V, about twice the

@@ -81,6 +81,14 @@ puts "flip_seq_flow: running the flow in $work"
 flush stdout
 set log [file join $work flip_seq_flow.log]
 set start [clock milliseconds]
+# The flow's make runs on its own: under `make check` the outer make's job server and
+# options, passed down in MAKEFLAGS, stopped it at the floorplan ("No rule to make target
+# 2_1_floorplan.sdc").
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    if {[info exists env($name)]} {
+        unset env($name)
+    }
+}
 if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work finish >& $log} message]} {
     puts stderr [exec tail -n 30 $log]
     fail "the flow failed (log in $log)"

@@ -31,6 +31,26 @@ difference is the bridge offset.
 
 ## Results
 
+The over-range comparator, the flip sequencer and the whole channel with its logic (FLIP from the
+sequencer's RTL, bond wires on the supply pins) were added after the run that the tables below
+come from. The clean-clone run of `.ci/run` on commit 4ce4eea (2026-12-24, 83.2 minutes on 8
+cores, 411 CPU-minutes) met every row it could measure, the new ones included, but ended in
+SIGNOFF FAIL: the sequencer's flow stopped under `make check`'s options, and the agreement bench
+lacked the comparator in its cell list, both mended since and each rerun alone; and the noise
+bench found no operating point with phase 2 held at ss_cold, which stays open in
+`signoff/pending` (noise reads 9.72 and 9.49 nV/rtHz at tt and ff_hot). The whole channel has
+not been signed off since, and no clean-clone run has followed the mends. In that run the flip
+rows with the sequencer and the bond wires read, at worst over the corners: recovery 66.5 us,
+flip offset 0.010 mG, settling 55 us, bridge offset read back 0.058 %, second set state
+-0.0002 mG, and 0.013 mG on the three mismatch samples, against 67 us, -0.015 mG, 55.5 us,
+0.10 %, -0.004 mG and 0.010 mG in the run of 1604e7e below. The over-range case met its rows at
+every corner (OVR up 2.1 to 2.2 us after the step, down 3.9 to 14.4 us after the return, the
+output back within 0.001 mG, one fresh set), quiescent power read 9.93 mW at tt with the
+comparator. The residual offset over its 20 mismatch samples read 53.4 uV at worst (ff_hot)
+against 71.1 uV below; the comparator's devices join the mismatch draw, so each sample is a new
+draw, and no run has separated that from a change of the circuit. Every other row moved by less
+than 2 % of its value or, for a figure near zero, of its limit.
+
 Every block is drawn in Magic, and every whole-channel figure below runs on the blocks'
 extractions (capacitance only), with the schematic's estimated wire loads left only between the
 blocks, because the assembled IP is not drawn yet. The SFDR and the model's own figures come from
@@ -134,8 +154,9 @@ units crossed. On the three mismatch samples of the flip testbench the set and r
 with its reason, in `signoff/pending`: three budgets of the plan missed by a measured figure (the
 op-amp's offset, and at the crossings the op-amp's gain-bandwidth and the bridge amplifier's
 bandwidth), the assembled IP's layout, one limitation of the sign-off
-command, and the parts beyond the specification that are not built yet (the over-range
-comparator, the flip sequencer, the model's flip and a second flip fault). No row depends on them.
+command, and the parts beyond the specification that were not built yet at that run (the
+over-range comparator and the flip sequencer, built since, the model's flip and a second flip
+fault). No row depends on them.
 The crossings, with the flip testbench at each, are in `doc/crossings.rst`.
 
 The model's long records (`make records`, on commit 20c4040) are in `doc/records/`: over +-2 G in
@@ -288,6 +309,21 @@ the lower; either side raises OVR. OVR shorts two units of the string on each si
 both taps toward VMID for the release. In strap current at 3.3 V the comparator trips near 4.7 mA
 and releases near 4.3 mA, above the range's 3.55 mA peak (2 G, a 1 mV/V bridge offset at 85 C and
 the chopping triangle), and far below the 9.8 mA at which the loop loses null.
+
+The bench ovr sweeps the integrator's node slowly both ways with the comparator behind the strap
+driver and its strap load, and reads the null limit from operating points with the integrator
+pushed to each rail. Over 20 mismatch samples at each corner, each side's worse figure (clean-clone run of 4ce4eea):
+
+| corner | trip | release (3.6 mA min) | hysteresis (0.15 mA min) | null limit | trip below the null limit (0.5 mA min) |
+|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 4.66 to 4.79 mA | 4.23 to 4.33 mA | 0.365 to 0.372 mA | 9.76 to 9.95 mA | 5.11 to 5.26 mA |
+| ss_cold (3.0 V, -40 C) | 4.24 to 4.36 mA | 3.84 to 3.94 mA | 0.333 to 0.339 mA | 8.28 to 8.62 mA | 4.01 to 4.32 mA |
+| ff_hot (3.6 V, 85 C) | 5.08 to 5.22 mA | 4.62 to 4.72 mA | 0.398 to 0.405 mA | 10.55 to 10.90 mA | 5.48 to 5.81 mA |
+
+The trip and release are the larger of the two sides' trips and the smaller of their releases; the
+crossings give the same figures at the same supply ("Demflux at the crossings"). OVR rises 1.6 to
+3.2 us after a step from +2 G to 15 G and falls 2.6 to 19.5 us after the field returns, over the
+sign-off corners and the crossings that ran to their end.
 
 ## Blocks
 
