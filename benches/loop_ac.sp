@@ -24,8 +24,11 @@ alterparam powerup = 0
 reset
 * Reach the operating point by a 40 us transient, not ngspice's 10 us: the set/reset
 * capacitor charges through the strap with a 3.3 us time constant, and after 10 us its pulse
-* still holds the magnetization 3 % high.
-optran 1 1 1 100n 40u 0
+* still holds the magnetization 3 % high. The transient ramps the sources up over 5 us in
+* 10 ns steps, as the channel's power-up benches do: with the supplies stepped to full at its
+* first time point and 100 ns steps, the Newton iterations took the bridge and strap nodes far
+* outside the supplies and the phase 2 search at ss_cold ended in NaN at every node.
+optran 1 1 1 10n 40u 5u
 op
 if abs(@nbridge[mag] - 1) > 1e-4
   echo "Error: the magnetization is not at rest"
