@@ -97,8 +97,10 @@ test: kit osdi cosim
 signoff: kit osdi model cosim extract
 	@$(MAKE) --no-print-directory -j 3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
-# The whole channel leaves two cores of a larger machine to the drawn blocks' runs beside it
-CORES := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
+# The whole channel takes every core: the drawn blocks' runs beside it end within its first
+# few minutes (about two in the clean-clone run of 4ce4eea), and with two cores held back for
+# them the channel's remaining 75 minutes ran on six of eight.
+CORES := $(shell nproc)
 
 signoff-demflux:
 	@echo "== signoff run signoff/demflux.toml"
