@@ -48,14 +48,12 @@ Results
 Every figure comes from one run, ``make crossings`` (``signoff sim doc/crossings/crossings.toml noc
 chopper_ron opamp_ol bridge_amp_ac driver startup loop_dc loop_ac flip overrange static_field ovr
 --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --samples 0``), on the circuits of commit
-48571d4 with every block drawn and extracted and the over-range comparator in the channel, which
-took 55.9 minutes on 8 cores and 336 CPU-minutes, with one exception: loop_ac at ff_cold_high gave
-no figure in that run, because its held operating point was not found, and its figures below come
-from a rerun of that bench alone once the fixture hinted the comparator's state ("Held operating
-point lost once the over-range comparator joined the channel"). Every other run reached its end but
-the over-range case at ss_bcs (below). A bold figure misses the budget named in its row, and these
-misses, with the stopped run, are why the command exits with an error. The block figures and
-loop_dc are those of the run on e5dae76, before the comparator was added, to the digits shown.
+539cdf7 with every block drawn and extracted, the over-range comparator in the channel and FLIP
+from the sequencer's RTL in the flip and over-range cases, which took 49.7 minutes on 8 cores and
+306 CPU-minutes (user 18318 s, system 64 s). Every run reached its end, loop_ac's held operating
+points at ff_cold_high and the over-range case at ss_bcs included (below). A bold figure misses
+the budget named in its row, and these two misses are why the command exits with an error. The
+block figures are those of the runs on e5dae76 and 48571d4 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +140,13 @@ loop_dc are those of the run on e5dae76, before the comparator was added, to the
      - -0.0147
      - -0.0012
      - -0.00005
-     - -0.00005
+     - -0.00006
      - -0.0037
    * - loop_dc nonlin_pctfs (0.1 max)
      - 0.0148
      - 0.0003
      - 0.000003
-     - 0.000002
+     - 0.000001
      - 0.0034
    * - loop_ac bw_khz, chopping step (10 min)
      - 16.0
@@ -168,7 +166,9 @@ widened to 6.2 um fingers ("Chopper on resistance at the slow, hot, low-supply c
 ff_cold_high ngspice had found no held-clock operating point of the whole channel before the rest
 of the channel was drawn. With the held benches loading the circuit afresh before each
 small-signal analysis ("Held operating point lost on the second search"), it is found there too,
-and the held phase margin reads 85.0 deg.
+and the held phase margin reads 85.0 deg. Since the held benches' transient search ramps the
+sources over 5 us in 10 ns steps ("No held operating point for the noise bench once the
+comparator joined the channel"), it is found at every crossing in the run itself.
 
 The clock gap is 17.8 to 39.7 ns over the crossings with the drawn clock generator, whose delay
 stages carry their wiring, inside its 5 to 50 ns budget. It was 7.2 to 15.0 ns on the schematic.
@@ -294,9 +294,9 @@ falling CLK edge with a static field"). All come from the run above.
      - 0.021
    * - flip set_repeat_mg (+-1)
      - -0.050
-     - -0.00006
-     - -0.00004
-     - -0.000006
+     - -0.00003
+     - 0.000001
+     - 0.00006
      - -0.004
    * - flip wrong_state_ma (no limit)
      - -8.77
@@ -308,25 +308,25 @@ falling CLK edge with a static field"). All come from the run above.
      - 2.88
      - 1.97
      - 1.59
-     - **stopped**
+     - 1.48
      - 3.16
    * - overrange ovr_fall_us (100 max)
      - 19.5
      - 12.8
      - 2.63
-     - **stopped**
+     - 9.66
      - 6.60
    * - overrange return_mg (+-2)
      - -0.191
-     - -0.0005
-     - -0.00002
-     - **stopped**
+     - -0.0006
+     - 0.00005
+     - 0.00007
      - -0.025
    * - overrange fresh_sets (1 min)
      - 1
      - 1
      - 1
-     - **stopped**
+     - 1
      - 1
    * - static_field vout_g at 1 G
      - 1.0007
@@ -373,13 +373,15 @@ The comparator's thresholds follow the supply, as designed: 4.27 mA at 3.0 V and
 whatever the process and temperature. The release at 3.0 V, 3.91 mA, clears the range's 3.55 mA
 peak, and the trip stays more than 4 mA below the loop's null limit.
 
-The over-range case at ss_bcs stopped at 201.86 us, "timestep too small" with no node named. The
-field had been at 15 G for 30 us; the sequencer had ended the set state at 191 us and held FLIP low,
+On the circuits of 48571d4 the over-range case at ss_bcs stopped at 201.86 us, "timestep too
+small" with no node named. The field had been at 15 G for 30 us; the sequencer had ended the set state at 191 us and held FLIP low,
 and in the reset state the loop was winding the integrator's output down toward VSS, 35 mV from it
 at the stop. A rerun with the internal nodes of the integrator's op-amp saved stopped at the same
 time with none of them at a rail (the second stage's input at 2.23 V of 3.0 V, the folded nodes near
 0.8 V), and a rerun with the strap driver's internal nodes saved showed its STRN output 0.12 V
 from VSS, its input 35 mV from VSS and no internal node at a rail; a rerun with the sequencer's
-output edges at 10 ns in place of 1 ns stopped at the same time. The cause is not found, and the miss is listed in the pending list as
-crossing-overrange-ss_bcs. The same case runs to its end at the three sign-off corners and the
-other four crossings.
+output edges at 10 ns in place of 1 ns stopped at the same time. On the circuits of 539cdf7 the
+same case runs to its end at ss_bcs and meets its rows. Between the two, OVR took the 1 kOhm and
+1 pF of the other logic lines, which let the same case at tt past a stop at the comparator's
+falling edge, and the sequencer's valid window was made to close two periods before each edge;
+these were not run apart at ss_bcs, so the cause of the earlier stop is not found.

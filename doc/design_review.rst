@@ -238,8 +238,9 @@ pending list of the sign-off until its part is built.
        stops.
      - Run: the flip testbench ran to its end at all five crossings, ff_cold_high included, and
        met every flip limit there ("Demflux at the crossings"), on the circuits of e5dae76 and
-       again with the sequencer and bond wires on those of 48571d4. The over-range case, which
-       also saturates the loop, stopped at ss_bcs (listed as crossing-overrange-ss_bcs; see R31).
+       again with the sequencer and bond wires on those of 48571d4 and 539cdf7. The over-range
+       case, which also saturates the loop, stopped at ss_bcs on the circuits of 48571d4 and ran
+       to its end at all five on those of 539cdf7 (see R31).
    * - R25
      - The model keeps its per-step values in array words and no longer reads like its
        equations.
@@ -310,11 +311,12 @@ pending list of the sign-off until its part is built.
        gates floating a little below ground; a few femtofarads anywhere let the run through,
        and the drawn channel runs the case to its end ("Whole channel stopped at a falling CLK
        edge with a static field"). The case stays as bench static_field in the crossings, with
-       loop_dc, the flip testbench and the over-range case. On the circuits of 48571d4
-       (``make crossings``) the static field read within 1.4 mG of 1 G at all five crossings,
-       ff_cold_high included, loop_dc and the flip testbench met every limit at all five, and
-       the over-range case met its rows at four; at ss_bcs it stopped at 201.86 us with the
-       integrator winding toward VSS, cause not found (listed as crossing-overrange-ss_bcs).
+       loop_dc, the flip testbench and the over-range case. On the circuits of 539cdf7
+       (``make crossings``, 49.7 minutes) the static field read within 1.4 mG of 1 G at all five
+       crossings, ff_cold_high included, and loop_dc, loop_ac, the flip testbench and the
+       over-range case met every limit at all five. On those of 48571d4 the over-range case had
+       stopped at ss_bcs at 201.86 us with the integrator winding toward VSS; what let it through
+       since was not run apart, so that cause is not found.
    * - R32
      - The set/reset pulse returned through the IP's only ground, so a 1 nH bond wire would
        lift the analog ground by about 0.2 V at every edge.
