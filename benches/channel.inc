@@ -61,7 +61,8 @@ Cflip flip 0 1p
 * OVR into its wiring and, through 1 kOhm and 1 pF like the other logic lines, a level
 * shifter, which the sequencer's bridge stands for when it runs. Taken straight from the pin
 * with its 0.2 pF, the comparator's falling edge stopped the over-range case at tt ("timestep
-* too small", cause unrecorded).
+* too small", cause unrecorded). Later stops of that case, with this load, were Newton
+* iterations running away at 50 ns steps; its bench now holds the step to 20 ns.
 Covr ovr 0 0.2p
 Rovr ovr ovr_logic 1k
 Covr_logic ovr_logic 0 1p

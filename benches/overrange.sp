@@ -19,7 +19,10 @@ set wr_vecnames
 * ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present, which
 * made this run several times slower; the sequencer's events are 10 us apart.
 set xtrtol=7
-tran 1n 620u 0 50n uic
+* Steps of at most 20 ns. With 50 ns, as in the flip bench, the Newton iterations at one time
+* point ran away at the strap and bridge nodes at tt and ss_cold, with the loop at its rail or
+* leaving it ("Over-range case stopped at tt and ss_cold by diverging Newton iterations").
+tran 1n 620u 0 20n uic
 let field = v(hext)
 let vout = v(sense_p) - v(strn)
 let flip = v(flip)
