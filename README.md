@@ -33,23 +33,19 @@ difference is the bridge offset.
 
 The over-range comparator, the flip sequencer and the whole channel with its logic (FLIP from the
 sequencer's RTL, bond wires on the supply pins) were added after the run that the tables below
-come from. The clean-clone run of `.ci/run` on commit 4ce4eea (2026-12-24, 83.2 minutes on 8
-cores, 411 CPU-minutes) met every row it could measure, the new ones included, but ended in
-SIGNOFF FAIL: the sequencer's flow stopped under `make check`'s options, and the agreement bench
-lacked the comparator in its cell list, both mended since and each rerun alone; and the noise
-bench found no operating point with phase 2 held at ss_cold, which stays open in
-`signoff/pending` (noise reads 9.72 and 9.49 nV/rtHz at tt and ff_hot). The whole channel has
-not been signed off since, and no clean-clone run has followed the mends. In that run the flip
+come from. The clean-clone run of `.ci/run` on commit e954d5a (2026-12-24, 74.3 minutes on 8
+cores, 420.7 CPU-minutes: user 25109 s, system 130 s) ended in SIGNOFF PASS for the whole
+channel, the sequencer's rows and the new project rows included, and for every drawn block, the
+comparator's own configuration included, and caught all five planted faults. In that run the flip
 rows with the sequencer and the bond wires read, at worst over the corners: recovery 66.5 us,
 flip offset 0.010 mG, settling 55 us, bridge offset read back 0.058 %, second set state
--0.0002 mG, and 0.013 mG on the three mismatch samples, against 67 us, -0.015 mG, 55.5 us,
+-0.0001 mG, and 0.013 mG on the three mismatch samples, against 67 us, -0.015 mG, 55.5 us,
 0.10 %, -0.004 mG and 0.010 mG in the run of 1604e7e below. The over-range case met its rows at
-every corner (OVR up 2.1 to 2.2 us after the step, down 3.9 to 14.4 us after the return, the
-output back within 0.001 mG, one fresh set), quiescent power read 9.93 mW at tt with the
-comparator. The residual offset over its 20 mismatch samples read 53.4 uV at worst (ff_hot)
-against 71.1 uV below; the comparator's devices join the mismatch draw, so each sample is a new
-draw, and no run has separated that from a change of the circuit. Every other row moved by less
-than 2 % of its value or, for a figure near zero, of its limit.
+every corner (OVR up 2.12 to 2.18 us after the step, down 3.85 to 14.4 us after the return, the output back within 0.001 mG, one fresh set), quiescent power read 9.93 mW at tt with the comparator, and noise
+9.97 nV/rtHz at worst (ss_cold). The residual offset over its 20 mismatch samples read 53.4 uV at
+worst (ff_hot) against 71.1 uV below; the comparator's devices join the mismatch draw, so each
+sample is a new draw, and no run has separated that from a change of the circuit. Every other row
+moved by less than 2 % of its value or, for a figure near zero, of its limit.
 
 Every block is drawn in Magic, and every whole-channel figure below runs on the blocks'
 extractions (capacitance only), with the schematic's estimated wire loads left only between the
