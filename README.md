@@ -41,11 +41,15 @@ rows with the sequencer and the bond wires read, at worst over the corners: reco
 flip offset 0.010 mG, settling 55 us, bridge offset read back 0.058 %, second set state
 -0.0001 mG, and 0.013 mG on the three mismatch samples, against 67 us, -0.015 mG, 55.5 us,
 0.10 %, -0.004 mG and 0.010 mG in the run of 1604e7e below. The over-range case met its rows at
-every corner (OVR up 2.12 to 2.18 us after the step, down 3.85 to 14.4 us after the return, the output back within 0.001 mG, one fresh set), quiescent power read 9.93 mW at tt with the comparator, and noise
-9.97 nV/rtHz at worst (ss_cold). The residual offset over its 20 mismatch samples read 53.4 uV at
-worst (ff_hot) against 71.1 uV below; the comparator's devices join the mismatch draw, so each
-sample is a new draw, and no run has separated that from a change of the circuit. Every other row
-moved by less than 2 % of its value or, for a figure near zero, of its limit.
+every corner (OVR up 2.12 to 2.18 us after the step, down 3.85 to 14.4 us after the return, the
+output back within 0.001 mG, one fresh set), quiescent power read 9.93 mW at tt with the
+comparator, and noise 9.97 nV/rtHz at worst (ss_cold). The residual offset over its 20 mismatch
+samples read 53.4 uV at worst (ff_hot) against 71.1 uV below; the comparator's devices join the
+mismatch draw, so each sample is a new draw, and no run has separated that from a change of the
+circuit. The set/reset rows moved with the pulse's own return pin and the bond wires: peak 0.884
+to 0.865 A, time above 0.5 A 1.91 to 1.89 us and dead time 13.7 to 12.8 ns at ss_cold, crowbar
+charge 0.0020 to 0.0027 nC at ff_hot. Every other row moved by less than 2 % of its value or, for
+a figure near zero, of its limit (values of the two runs compared row by row).
 
 Every block is drawn in Magic, and every whole-channel figure below runs on the blocks'
 extractions (capacitance only), with the schematic's estimated wire loads left only between the
