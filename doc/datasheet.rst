@@ -52,11 +52,13 @@ Ports
      - Description
    * - INP, INN
      - in
-     - Bridge outputs, common mode about VDD/2 (bridge excited from VDD)
+     - Bridge outputs, common mode about VDD/2 (bridge excited from VDD). INP takes the output
+       that rises with a positive field in the set state
    * - STRP, STRN
      - out
      - Strap drive. The strap and the 250 Ohm sense resistor sit in series between them, and each
-       pin may see 1 to 50 pF to ground
+       pin may see 1 to 50 pF to ground. Current out of STRP flows through the strap in the
+       direction that opposes a positive field, then through the sense resistor into STRN
    * - CLK
      - in
      - Chopping clock, 100 kHz, 50 +- 1 % duty cycle
@@ -72,7 +74,8 @@ Ports
    * - SRO
      - out
      - Set/reset pulse output, into a 1 uF series capacitor (C_SR) and the bridge's set/reset
-       strap to ground
+       strap to ground. The set pulse leaves SRO into C_SR and sets the magnetization in which
+       INP rises with a positive field
    * - VSR
      - supply
      - Pulse supply at the VDD level, with a 4.7 uF reservoir beside the IP

@@ -204,12 +204,12 @@ packages it needs).
 
 | port | direction | description |
 |---|---|---|
-| INP, INN | in | bridge outputs, common mode about VDD/2 |
-| STRP, STRN | out | strap drive; the strap and the 250 Ohm sense resistor sit in series between them |
+| INP, INN | in | bridge outputs, common mode about VDD/2, with INP on the output that rises with a positive field in the set state |
+| STRP, STRN | out | strap drive, with the strap and the 250 Ohm sense resistor in series between them. Current out of STRP flows through the strap in the direction that opposes a positive field, then through the sense resistor into STRN |
 | CLK | in | 100 kHz chopping clock, 50 +- 1 % duty cycle |
 | FLIP | in | VDD-domain logic: high for the set state (loop straight), low for the reset state (loop crossed); each rising edge sends a set pulse and each falling edge a reset pulse |
 | OVR | out | VDD-domain logic: high while the strap current is outside the comparator's window about zero, whichever the sign, so the loop is near the end of its range or has lost null; it carries the chopping triangle, so sample it once a chopper period (the sequencer does) and never use it as a clock |
-| SRO | out | set/reset pulse output; the 1 uF series capacitor C_SR and the bridge's set/reset strap sit between it and ground |
+| SRO | out | set/reset pulse output; the 1 uF series capacitor C_SR and the bridge's set/reset strap sit between it and ground. The set pulse leaves SRO into C_SR and sets the magnetization in which INP rises with a positive field |
 | VSR | supply | pulse supply, at VDD, with a 4.7 uF reservoir beside the IP; it carries the set pulse's current |
 | VSSR | supply | pulse return, at VSS on the board; the reset pulse, about 1 A, returns through it and not through VSS. Bond it apart from VSS, beside VSR |
 | VDD, VSS | supply | 3.0 to 3.6 V; VSS is the analog ground of the channel |
