@@ -335,10 +335,10 @@ pending list of the sign-off until its part is built.
        between VDD and VSS only moved the ringing in the pulse testbench.
    * - R33
      - The Ports tables left open which bridge output, strap end and set/reset strap end each
-       pin takes. Any one reversed makes the loop positive.
+       pin takes. One reversed makes the loop positive.
      - medium
-     - Each Ports row gives its polarity.
-     - Documented, read against the testbench fixture's wiring. No run.
+     - The INP, STRP and SRO rows say which.
+     - Read against the testbench fixture's wiring. No run.
 
 Cases checked and found sound in the review: loop arithmetic, bridge slope, gain 50 from Rf and RG,
 the noise sum, the power sum, the common-mode chain at VDD/2, loop polarity in both held phases, no
