@@ -89,8 +89,8 @@ kit:
 typical: kit osdi cosim extract
 	signoff sim signoff/demflux.toml loop_dc --corner tt
 
-# Project tests
-test: kit osdi cosim
+# Project tests; the latch-up deck's runs read every drawn block
+test: kit osdi cosim layout
 	tclsh tests/all.tcl
 
 # Every configuration, whole; the three run side by side and each prints its log when done

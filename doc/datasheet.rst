@@ -403,8 +403,10 @@ Layout
 ------
 
 Every block is drawn in Magic by its own script from the kit's device generators and signed off
-on its own (zero DRC errors in the kit's deck, an LVS match and its row at each corner). The
-whole-channel figures above run on the blocks' extractions, capacitance only.
+on its own (zero DRC errors in the kit's deck, an LVS match and its row at each corner). Every
+part of N+Activ in PWell lies within 20 um of a substrate tie (latch-up rule LU.b, checked part
+by part by the project's latch-up deck). The whole-channel figures above run on the blocks'
+extractions, capacitance only.
 
 .. figure:: images/chopper.png
 
@@ -414,7 +416,8 @@ whole-channel figures above run on the blocks' extractions, capacitance only.
 .. figure:: images/bridge_amp.png
 
    Bridge amplifier, 163 x 471 um: both op-amps with common-centroid input pairs, the
-   interleaved Rf and RG row, and a guard ring around each op-amp.
+   interleaved Rf and RG row, and a guard ring around each op-amp. A substrate tie crosses
+   each op-amp's NMOS ring between its rows.
 
 .. figure:: images/loop_filter.png
 

@@ -339,6 +339,14 @@ pending list of the sign-off until its part is built.
      - medium
      - The INP, STRP and SRO rows say which.
      - Read against the testbench fixture's wiring. No run.
+   * - R34
+     - The top of the op-amp's M3 and M4 lay 20.3 um from the NMOS ring's nearest tie, past the
+       20 um of latch-up rule LU.b; the kit's deck judges whole shapes and passed it, as did the
+       sign-off's DRC.
+     - medium
+     - A substrate tie bar across the ring between the NMOS rows.
+     - Met: the project's latch-up deck, part by part, on every drawn block in ``make test``
+       (``tests/latchup.test``), with its known answers on test layouts.
 
 Cases checked and found sound in the review: loop arithmetic, bridge slope, gain 50 from Rf and RG,
 the noise sum, the power sum, the common-mode chain at VDD/2, loop polarity in both held phases, no

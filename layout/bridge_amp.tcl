@@ -86,6 +86,14 @@ proc well_tap {x y h} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - $h / 2.0 - 0.06}] [expr {$x + 0.13}] [expr {$y + $h / 2.0 + 0.06}]
 }
 
+# Substrate tie bar from x1 to x2 at height y, crossing a p ring's bars so
+# that it shares their metal1
+proc sub_tap {x1 x2 y} {
+    rect hvpsd [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    rect hvpsc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.13}] [expr {$x2 + 0.06}] [expr {$y + 0.13}]
+}
+
 # Resistor with EXTBlock over its body and heads, which Magic leaves out of GDS
 proc rppd {w l x y} {
     set cell [generate rppd w $w l $l bar 0 guard 0]
@@ -281,6 +289,10 @@ set m12 [mos sg13_hv_nmos 10 8 5 [expr {$x0 + 0.15 + 2.5 * 8.38}] $y]
 sd $m12 d OUT 4.0
 sd $m12 s VSS -4.0
 gate $m12 VBN
+
+# Substrate tie across the ring between the M3/M4 and M12 rows: the ring's
+# bars alone leave the top of M3 and M4 over 20 um from a tie (LU.b)
+sub_tap [expr {$ring_x - $ring_w / 2.0}] [expr {$ring_x + $ring_w / 2.0}] [expr {$y - 7.0}]
 
 set y [expr {$y + 9.0}]
 set x [expr {$x0 + 0.15 + 4.19}]

@@ -192,7 +192,7 @@ packages it needs).
 | OpenVAF | compiles `models/amr_bridge.va` to `build/osdi/amr_bridge.osdi` |
 | `signoff` | the project's sign-off: runs the benches at every corner and mismatch sample and holds each figure to its row |
 | Magic 8.3 with the kit's tech files | draws every block from `layout/*.tcl` |
-| KLayout (Python module) | the layout pictures only (`make pictures`) |
+| KLayout (`klayout` and its Python module) | the latch-up deck `rules/latchup.drc` in the tests, and the layout pictures (`make pictures`) |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model of the channel (`model/`) |
 | ImageMagick with the DejaVu fonts | the datasheet figures (`make datasheet`) and the chart tests |
 | Tcl 8.6 with tcllib, make, patch | measurement scripts, spectra, tests, the build |
@@ -406,6 +406,14 @@ LVS in the blocks' own configurations, and the merge has its own tests.
 
 Waveform measurements (averages over whole chopper periods, the best-fit line, the step-response
 bandwidth, loop phase margins) are Tcl in `scripts/`, with their own tests under `tests/`.
+
+The kit's latch-up rule LU.b (IHP SG13G2 design rules, Latch-up) asks that every part of N+Activ in
+PWell lie within 20 um of a substrate tie. The kit's deck flags only an N+Activ shape that no part
+of the 20 um zone touches, and the sign-off's DRC has passed a layout with a part beyond it, so the
+project's own deck `rules/latchup.drc` checks each part, with the 20 um taken as a radius about
+every tie. `make test` runs it on every drawn block (`tests/latchup.test`, one case a block, named
+NAME:drc:NAME/LU.b), after its known answers on test layouts drawn by
+`tests/cases/latchup_cases.tcl`.
 
 ## Documents
 
