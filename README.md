@@ -49,7 +49,13 @@ mismatch draw, so each sample is a new draw, and no run has separated that from 
 circuit. The set/reset rows moved with the pulse's own return pin and the bond wires: peak 0.884
 to 0.865 A, time above 0.5 A 1.91 to 1.89 us and dead time 13.7 to 12.8 ns at ss_cold, crowbar
 charge 0.0020 to 0.0027 nC at ff_hot. Every other row moved by less than 2 % of its value or, for
-a figure near zero, of its limit (values of the two runs compared row by row).
+a figure near zero, of its limit (values of the two runs compared row by row). The substrate tie
+across the op-amp's NMOS ring came after the run of e954d5a. The clean-clone run of `.ci/run` on
+commit 00c9094 (2026-12-25, 61.5 minutes on 8 cores, 353.9 CPU-minutes: user 21106 s, system
+128 s) again ended in SIGNOFF PASS for the whole channel and for every drawn block, caught all five
+planted faults, and read every worst figure quoted in this paragraph the same to the digits given;
+the loop filter's wiring capacitance read 2.18 pF there, against 2.17 pF in the table of drawn
+blocks below.
 
 Every block is drawn in Magic, and every whole-channel figure below runs on the blocks'
 extractions (capacitance only), with the schematic's estimated wire loads left only between the
