@@ -18,10 +18,7 @@ $input.to_s != "" or raise "latchup: no input; give -rd input=GDS"
 $top_cell.to_s != "" or raise "latchup: no cell; give -rd top_cell=CELL"
 File.file?($input) or raise "latchup: no file #{$input}"
 
-probe = RBA::Layout::new
-probe.read($input)
-probe.has_cell?($top_cell) or raise "latchup: no cell #{$top_cell} in #{$input}"
-
+# source refuses a file that is no layout and a cell that the file does not hold
 source($input, $top_cell)
 flat
 dbu = source.layout.dbu
@@ -43,10 +40,11 @@ circle = RBA::Polygon::new((0...sides).collect do |k|
   RBA::Point::new((radius * Math.cos(angle)).round, (radius * Math.sin(angle)).round)
 end)
 zone = ptap.data.merged.minkowski_sum(circle).merged
-far = nact.data.merged - zone
+judged = nact.data.merged
+far = judged - zone
 
 far.each do |part|
   box = part.bbox
   puts format("far: %.3f %.3f %.3f %.3f", box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 end
-puts "latchup #{$top_cell}: #{nact.data.merged.count} N+ shapes, #{far.count} far parts"
+puts "latchup #{$top_cell}: #{judged.count} N+ shapes, #{far.count} far parts"

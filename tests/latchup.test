@@ -109,7 +109,7 @@ test latchup-garbled-file {a file that is no layout fails} -body {
 
 test latchup-missing-cell {a cell the GDS does not hold fails} -body {
     latchup [file join $cases near.gds] no_such_cell
-} -returnCodes error -match glob -result {*no cell no_such_cell*}
+} -returnCodes error -match glob -result {*Cell name no_such_cell not found*}
 
 test latchup-parse-unknown {a line the reader does not know fails} -body {
     parse "far: 1.000 2.000 3.000 4.000\nWarning: something\nlatchup x: 3 N+ shapes, 1 far parts" x
